@@ -1,0 +1,75 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := TAP C2
+KLAYOUT_APP := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SIGNOFF := signoff run signoff/ubex.toml
+
+# Each stage prints its wall and CPU time to the log.
+stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s sys"; time $(MAKE) --no-print-directory $(1)
+
+.PHONY: all test setup pytest cells views signoff strawman update-views clean
+
+all: setup
+	@$(call stage,cells)
+	@$(call stage,views)
+	@$(call stage,signoff)
+
+test: setup
+	@$(call stage,pytest)
+	@$(call stage,cells)
+	@$(call stage,views)
+	@$(call stage,signoff)
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+# CELLS
+cells: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+build/gds/TAP.gds: layout/tap.py tech/template.py ubex/draw.py | setup
+	@mkdir -p $(@D)
+	$(PY) layout/tap.py $@
+
+build/gds/C2.gds: layout/c2.py tech/template.py ubex/draw.py | setup
+	@mkdir -p $(@D)
+	$(PY) layout/c2.py $@
+
+# VIEWS
+views: $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/UbexSite.lef
+
+define lef_rule
+build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl layout/lef.tcl ubex/views.py
+	@mkdir -p $$(@D)
+	$$(PY) -m ubex.views $(1) --gds $$< --cdl cells/$(1)/$(1).cdl --out $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call lef_rule,$(c))))
+
+build/lef/UbexSite.lef: ubex/site_lef.py tech/template.py | setup
+	@mkdir -p $(@D)
+	$(PY) ubex/site_lef.py $@
+
+update-views: views
+	cp build/lef/*.lef views/lef/
+
+# SIGN-OFF
+signoff: cells views
+	$(SIGNOFF)
+
+# TEMPLATE STRAWMAN, kept for the record in doc/template.rst
+strawman:
+	@mkdir -p build/strawman
+	$(KLAYOUT_APP) -r layout/strawman.py -rd out=build/strawman/strawman.gds
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/strawman/strawman.gds \
+	    --topcell=STRAWMAN_ROWS --run_dir=build/strawman/drc --no_density --mp=2
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ubex import views
+
+CASES = Path(__file__).parent / "cases" / "views"
+ROOT = Path(__file__).parent.parent
+
+
+def test_c2_ports_in_schematic_order():
+    ports = views.subckt_ports((ROOT / "cells/C2/C2.cdl").read_text(), "C2")
+    assert ports == [("A", "I"), ("B", "I"), ("Y", "O"), ("VDD", "P"), ("VSS", "G")]
+
+
+def test_second_cell_and_vddh_supply():
+    ports = views.subckt_ports((CASES / "two_cells.cdl").read_text(), "INV")
+    assert ports == [("A", "I"), ("Y", "O"), ("VDDH", "P"), ("VDD", "P"), ("VSS", "G")]
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("two_cells.cdl", "NAND2", "no .SUBCKT NAND2"),
+    ("no_pininfo.cdl", "INV", "no \\*.PININFO"),
+    ("garbled_pininfo.cdl", "INV", "unreadable PININFO"),
+    ("pininfo_mismatch.cdl", "INV", "PININFO names"),
+])
+def test_bad_schematic_fails(case, cell, message):
+    with pytest.raises(views.ViewError, match=message):
+        views.subckt_ports((CASES / case).read_text(), cell)
+
+
+def write_gds(path, boundary=None, cell="X"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    if boundary:
+        top.shapes(layout.layer(189, 0)).insert(db.Box(*boundary))
+    layout.write(str(path))
+
+
+def test_size_from_boundary(tmp_path):
+    write_gds(tmp_path / "x.gds", (0, 0, 960, 10080))
+    assert views.cell_size_um(str(tmp_path / "x.gds"), "X") == (0.96, 10.08)
+
+
+def test_missing_boundary_fails(tmp_path):
+    write_gds(tmp_path / "x.gds")
+    with pytest.raises(views.ViewError, match="prBoundary"):
+        views.cell_size_um(str(tmp_path / "x.gds"), "X")
+
+
+def test_boundary_off_origin_fails(tmp_path):
+    write_gds(tmp_path / "x.gds", (480, 0, 1440, 10080))
+    with pytest.raises(views.ViewError, match="origin"):
+        views.cell_size_um(str(tmp_path / "x.gds"), "X")
+
+
+def test_missing_cell_fails(tmp_path):
+    write_gds(tmp_path / "x.gds", (0, 0, 960, 10080))
+    with pytest.raises(views.ViewError, match="no cell C2"):
+        views.cell_size_um(str(tmp_path / "x.gds"), "C2")
