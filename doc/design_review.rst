@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, each reviewer hunting one kind of failure (normal operation, limits and mode changes, budgets). A second set of cases was later raised by reading the plan and the specification. This note keeps the result in the project's terms. A case is closed only by the test or run named against it. Until then it stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 20 tracks a ringed HV island does not fit below the LV NWell, and centring it breaks NW.d1.
+     - serious
+     - 24 tracks, bands stacked from the bottom by the rules, island off centre, VDDH pin over the centre line.
+     - The strawman through the kit's DRC (see Cell template, section Strawman). Abutment of LSUP_TSCC and LSDN in ``signoff run`` comes with those cells.
+   * - 2
+     - lclayout draws NWell from mid-height, so a C-element's NWell would sit in the gap that NW.b1 needs beside an up-shifter.
+     - moderate
+     - Every single-supply cell's NWell starts at ``Y_NW`` (7.58 um).
+     - C2 passes the abutment check of ``signoff run``. Abutment against two-supply cells comes with LSUP_TSCC and LSDN.
+   * - 3
+     - The pads' core-side inputs are 1.2 V thin-oxide gates, so they cannot receive DH at 3.3 V.
+     - serious
+     - The output stage is on-chip sg13_hv logic on VDDH.
+     - The integration check and its planted fault (DH[0] to a pad input), with the integration step.
+   * - 4
+     - A zero D-to-REQ setup cannot pass the arcs check, which disturbs the cell 30 % short of the setup.
+     - moderate
+     - Liberty states the measured, negative setup.
+     - The arcs check on the N = 4 macro and an own OpenSTA case, with the macro.
+   * - 5
+     - Block timing needs a fast view of the macro, and only typ and slow were planned.
+     - moderate
+     - The integration step adds ff, 1.32 V, 3.60 V, −40 °C.
+     - The fast-corner hold item of the integration's timing check.
+   * - 6
+     - Reset set x high, so ACK rose in reset, and a REQ before release was acknowledged with no REQH.
+     - serious
+     - xb as a C2R of the inverted inputs, a second C2R gating ACK low in reset, REQ low at release as a Liberty recovery and removal constraint.
+     - Gate-level and extracted reset benches (rows reset_words and reset_ack), with the controller. The second review (cases 1 and 5) finds this fix incomplete.
+   * - 7
+     - With VDD off and VDDH up, a TSCC latch holds its power-up state, so REQH can sit high and be taken as a word.
+     - serious
+     - An sg13_hv clamp on VDDH, driven by VDD, holds REQH low until VDD passes its trip point.
+     - The power-up bench on the extracted slice (row powerup_reqh), with the request path.
+   * - 8
+     - A cut mutex filter with strong output inverters leaves each grant at only 4 to 19 % of VDD, under the 50 % exclusion limit.
+     - moderate
+     - A filter row holds the latch metastable for 1 ns and allows 2 % of VDD.
+     - Row mutex_filter and the filter-cut fault, with MUTEX2.
+   * - 9
+     - A TSCC pull-down sized at the slow corner can stick at its own supply box corner (1.026 V with 3.15 V).
+     - moderate
+     - Sizing admits only points with full swing at every slow-corner box point.
+     - The swing rows at the four box corners of both corners, with the shifters.
+   * - 10
+     - The CI stages took 58 of 60 minutes on 8 cores, and about 180 on 2.
+     - serious
+     - Work is budgeted in core-minutes, about 100 in all, and the characteriser's run count is held by a test.
+     - Stage times in each CI log, recorded in CI stage times. The run-count test comes with the characteriser.
+   * - 11
+     - Macro characterisation on a 7 × 7 grid at two corners would need 3,332 extracted transients.
+     - serious
+     - 5 × 5 tables for cells, scalar or 2 × 2 tables for the macro, every bit switched in one run.
+     - The run-count test, with the characteriser and the macro.
+   * - 12
+     - The matched delay sized from nominal Liberty misses the up-shifter's fall-minus-rise asymmetry at a supply box corner by 114 ps.
+     - serious
+     - The generator takes k from the macro bench at the four box corners of each corner, at least 1.
+     - A generator test with 177 ps and 62 ps asymmetry, and the bundling rows, with the macro.
+   * - 13
+     - LSDN's hv PMOS in a VDDH island is back-biased by 2.1 V and forward-biases into the island when VDD comes first.
+     - moderate
+     - LSDN's hv PMOS sits in the VDD NWell band, which the template sizes for it (8.20 to 9.03 um).
+     - LSDN's LVS with the body on VDD, and the power-up bench, with LSDN.
+
+Second review
+-------------
+
+These cases were raised by reading only. Each was worked through the plan's controller table or its rules here, and each holds for the plan as written. None of the parts they concern is built yet, so each is a row of signoff/pending, and the rule it asks for belongs to the part's description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 1
+     - In reset xb = 0, x = 1 and ackl = 0, so done = 1. If REQ is already high at release, xb cannot rise, no REQH is sent, and donegated still raises ACK. With ACKH high through release and REQ rising later, xb again stays low and ACK rises once ACKH falls. The locked row reset_words asks for both cases, and the digitiser cannot see xb or ACKH to avoid them.
+     - The controller must not acknowledge without a request. One way: an internal request latch, cleared by reset, set by REQ and xb together and cleared with REQ, and done held low in reset and allowed to rise only while that latch is set.
+     - not built (case:reset_release_lost_word)
+   * - 2
+     - The bundling margin is promised twice, as the receiver's setup in the datasheet and as the D-to-REQ lag in Liberty. A digitiser that uses the whole lag leaves the receiver with only the guard, and both bundling rows still pass because their benches switch D and REQ together.
+     - The margin is split once: a stated receiver setup, and a Liberty lag of the margin less that setup and a guard.
+     - not built (case:bundling_margin_split)
+   * - 3
+     - Up-shifters are admitted at ss only at 125 °C. A cold slow die raises the hv threshold by roughly 0.15 V, which takes much of the pull-down's overdrive at 1.026 V but little of the latch PMOS's, so a shifter can stick with every row passing. The REQH clamp shares the weakness.
+     - A project corner at ss and −40 °C with the same supply box, used for sizing admission, the swing benches and the macro bench with the clamp.
+     - not built (case:cold_slow_shifter)
+   * - 4
+     - Only ACK's fall is timed by STA. A completion can be granted anywhere in CLK's high phase, so ACK's rise can arrive up to a high phase later than a CLK-rising arc says, and its arrival at the digitiser's flops sweeps across the sampling edge.
+     - ACK's rise gets a latest arc from CLK falling, with a stated resolution allowance, for setup, and an earliest arc from CLK rising for hold.
+     - not built (case:ack_rise_arc)
+   * - 5
+     - After a correct release (REQ and ACKH low) done is still 1, and donegated rises one C2R delay after release, before done falls. ACK pulses with no word, and with CLK tied high a flop can capture it. reset_ack looks only while RST_N is low.
+     - ACK stays low from release until the first REQ, and the ACK measurement extends over that interval. One way: the second C2R takes done and REQ, and REQ is held low until done has fallen.
+     - not built (case:ack_pulse_after_release)

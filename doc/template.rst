@@ -1,0 +1,133 @@
+Cell template
+=============
+
+Every UBEX row cell is built on one site and one height, so that single-supply and two-supply cells abut in any order and flip. The numbers below are fixed here and in ``tech/template.py``, which every layout script imports. ``ubex/template_check.py`` holds the numbers against the rules they come from, and ``tests/test_template.py`` moves each one a grid step past its limit.
+
+Site and rows
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - ``UbexSite``, 0.48 um wide (the Metal2 pitch), ``SYMMETRY X Y``
+   * - Height
+     - 24 tracks of 0.42 um, 10.08 um
+   * - VSS rail
+     - Metal1, 0.44 um wide, centred on y = 0
+   * - VDD rail
+     - Metal1, 0.44 um wide, centred on y = 10.08 um
+   * - Signal pins
+     - Metal1, each covering a point of the grid x = i × 0.48 um, y = j × 0.42 um
+   * - Cell width
+     - a whole number of sites; the outline is prBoundary (189/0) from the origin
+
+Rows alternate in orientation, so a cell meets its flipped neighbour across VSS at the bottom and across VDD at the top.
+
+Bands
+-----
+
+The bands are stacked from the bottom up, each at the nearest distance its rule allows. Two-supply cells use all of them. Single-supply cells use only the PWell below ``Y_NW`` and the LV NWell band above it, and may fold their NMOS anywhere in the PWell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - y (um)
+     - Set by
+   * - hv NMOS Activ
+     - 0.95 to 1.75
+     - TGO kept 0.43 um from the edge (TGO.e 0.86 um across an abutment), and the nmosHV PCell draws TGO 0.52 um beyond Activ along W (TGO.c)
+   * - P+ guard ring, lower side
+     - 2.54 to 2.84
+     - TGO.b 0.27 um above the NMOS band's TGO
+   * - HV NWell island (VDDH)
+     - 3.08 to 5.78
+     - NW.f 0.24 um from the guard ring
+   * - hv PMOS Activ in the island
+     - 3.75 to 4.35
+     - its PCell's TGO (0.62 um beyond Activ) 0.86 um from the NMOS band's TGO (TGO.e)
+   * - N+ strip tying the island to VDDH
+     - 5.24 to 5.54
+     - TGO.b 0.27 um beyond the PMOS's TGO, NW.e 0.24 um inside the island
+   * - P+ guard ring, upper side
+     - 6.02 to 6.32
+     - NW.f 0.24 um above the island
+   * - LV NWell (VDD), ``Y_NW``
+     - 7.58 to the top edge
+     - NW.b1, 1.80 um of PWell above the island
+   * - pSD band
+     - 7.58 to the top edge
+     - shared with the flipped row above; lv NMOS stay below 7.27 um (NW.d 0.31 um)
+   * - lv PMOS Activ
+     - from 7.89
+     - NW.c 0.31 um
+   * - LSDN's hv PMOS Activ
+     - 8.20 to 9.03
+     - NW.c1 0.62 um above ``Y_NW``, and its TGO 0.43 um inside the top edge
+
+The island's NWell stays 0.90 um from the cell's left and right edges, half of NW.b1, so that two islands on different nets can stand side by side. Its P+ guard ring runs round it 0.24 um outside (NW.f), tied to VSS. The island is not centred, because NW.d1 and TGO.e fix its bottom and NW.b1 fixes the gap above it.
+
+VDDH is brought out as a Metal2 pin over the N+ strip, from y = 4.80 to 5.54 um. It covers the cell's centre line (y = 5.04 um), which a flip maps onto itself, so one Metal3 stripe on each row's centre line reaches the pin in either orientation. Metal2 is the kit's vertical routing layer, so VDDH is never a horizontal Metal2 rail, which would cut every vertical route through the row.
+
+Edges
+-----
+
+Nothing but the rails, the LV NWell band and the pSD band reaches a cell's side. Other shapes keep half the kit's spacing from the left and right edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Keep-out from a side edge (um)
+     - Rule
+   * - Activ
+     - 0.105
+     - Act.b 0.21
+   * - GatPoly
+     - 0.09
+     - Gat.b 0.18
+   * - Metal1
+     - 0.09
+     - M1.b 0.18
+   * - Metal2
+     - 0.105
+     - M2.b 0.21
+   * - pSD outside the band
+     - 0.155
+     - pSD.b 0.31
+   * - ThickGateOx
+     - 0.43, on every side
+     - TGO.e 0.86
+   * - HV NWell island
+     - 0.90
+     - NW.b1 1.80
+
+Taps
+----
+
+Cells are tapless. TAP (0.96 um, two sites) carries a substrate tie column from y = 0.30 to 7.25 um and an NWell tie column from 7.82 to 9.78 um, each strapped on Metal1 to its rail. LU.a and LU.b allow at most 20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ in the PWell to a substrate tie. The tie columns span nearly the whole height, so the distance is almost all horizontal, and a TAP is placed at each row end and at most 36 um apart along a row, which keeps every device within 18 um of one. The two-supply cells tie their own island to VDDH and carry their own guard ring, so they need no more of TAP than any other cell.
+
+Why 24 tracks
+-------------
+
+With the island's devices sized as the two-supply cells need (hv NMOS fingers up to 0.80 um, island hv PMOS fingers up to 0.60 um) the rules put ``Y_NW`` at 7.58 um. The LV band above it must still hold LSDN's hv PMOS, whose PCell draws NWell and TGO 0.62 um round its Activ, with the TGO 0.43 um inside the top edge. That needs at least 1.62 um of band for the smallest device (0.30 um wide), so the height must be at least 9.20 um. 22 tracks (9.24 um) would leave LSDN's hv PMOS 0.34 um wide and the lv PMOS about 1.2 um. 24 tracks give 0.83 um and 1.9 um, which keeps LSDN and the single-supply cells to one finger a device.
+
+Strawman
+--------
+
+The bands were first drawn as a strawman (``layout/strawman.py``) with the kit's SG13_dev PCells: an nmosHV and an lv nmos in the NMOS band, the island with its guard ring, a two-finger pmosHV and the N+ strip with the VDDH pin, and an lv pmos and a pmosHV in the LV band. Three rows were placed, the outer two flipped across VSS and VDD, each row holding TAP, the strawman, the strawman mirrored, and TAP. ``make strawman`` draws it and runs the kit's DRC deck (``run_drc.py``, main and extra rules, density left out).
+
+The first run (2026-12-19) found two faults in the plan's proposal, both of which the numbers above correct:
+
+- TGO.e: the island PMOS's TGO was 0.81 um from the NMOS band's TGO. The proposal counted TGO.a (0.27 um) beyond the NMOS Activ, but along W the nmosHV PCell draws 0.52 um, and its TGO must clear TGO.c (0.34 um) beyond the gate. The hv NMOS Activ therefore starts at 0.95 um, not 0.70 um.
+- TGO.b: the island PMOS's TGO was 0.24 um from the guard ring's Activ.
+
+The island PMOS moved up 50 nm, and with it every band above. The second run (2026-12-19) reported no violation.
+
+lclayout
+--------
+
+Single-supply cells were to be placed and routed by lclayout 0.0.18 with the project's own SG13G2 technology file. The outcome of the attempt on C2 is recorded here once it has run.
