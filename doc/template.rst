@@ -86,6 +86,9 @@ Nothing but the rails, the LV NWell band and the pSD band reaches a cell's side.
    * - Activ
      - 0.105
      - Act.b 0.21
+   * - P+ Activ in the LV band
+     - 0.18
+     - pSD.c 0.18, because TAP has no pSD in the band
    * - GatPoly
      - 0.09
      - Gat.b 0.18

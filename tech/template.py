@@ -16,6 +16,7 @@ RAIL_WIDTH = 440              # Metal1, centred on y = 0 (VSS) and y = HEIGHT (V
 
 # EDGE KEEP-OUTS, half the kit's space rules so that any two cells abut
 ACTIV_EDGE = 105              # Act.b 0.21
+PMOS_ACTIV_EDGE = 180         # pSD.c 0.18, because TAP has no pSD in the band
 POLY_EDGE = 90                # Gat.b 0.18
 METAL1_EDGE = 90              # M1.b 0.18
 METAL2_EDGE = 105             # M2.b 0.21
