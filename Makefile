@@ -11,12 +11,14 @@ stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s sys"; time $(MAKE) --
 
 .PHONY: all test setup pytest cells views signoff strawman update-views clean
 
-all: setup
+all:
+	@$(call stage,setup)
 	@$(call stage,cells)
 	@$(call stage,views)
 	@$(call stage,signoff)
 
-test: setup
+test:
+	@$(call stage,setup)
 	@$(call stage,pytest)
 	@$(call stage,cells)
 	@$(call stage,views)
