@@ -41,6 +41,7 @@ from lclayout import tech_util  # noqa: E402
 from lclayout.graphrouter.hv_router import HVGraphRouter  # noqa: E402
 from lclayout.graphrouter.pathfinder import PathFinderGraphRouter  # noqa: E402
 from lclayout.graphrouter.signal_router import DijkstraRouter  # noqa: E402
+from lclayout.layout.layers import l_metal1, l_ndiff_contact  # noqa: E402
 from lclayout.layout.notch_removal import fill_notches  # noqa: E402
 from lclayout.lvs import lvs  # noqa: E402
 from lclayout.place.euler_placer import EulerPlacer  # noqa: E402
@@ -60,8 +61,11 @@ ROUTE_ITERATIONS = 200
 NWELL = (31, 0)
 PSD = (14, 0)
 BOUNDARY = (189, 0)
-PIN_LAYERS = [(8, 2), (10, 2)]
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_LABEL = (8, 25)
 LABEL_LAYERS = {(8, 25), (10, 25)}
+SUPPLIES = {"VDD", "VSS"}
 
 
 class NetlistError(ValueError):
@@ -169,7 +173,13 @@ def generate(tech, netlist_path, cell):
     return layout, top
 
 
-def fit_to_template(layout, cell):
+def _covers_grid_point(pin):
+    x = -(-pin.left // t.PIN_X_PITCH) * t.PIN_X_PITCH
+    y = -(-pin.bottom // t.PIN_Y_PITCH) * t.PIN_Y_PITCH
+    return x <= pin.right and y <= pin.top
+
+
+def fit_to_template(layout, cell, pad):
     """NWell and pSD on the template's band, texts only on label layers."""
     box = cell.bbox_per_layer(layout.layer(*BOUNDARY))
     if box.empty() or box.left != 0 or box.bottom != 0 or box.top != t.HEIGHT:
@@ -180,13 +190,34 @@ def fit_to_template(layout, cell):
         shapes.clear()
         shapes.insert(band)
 
-    # Magic makes a port only from a pin rectangle under the label, not from a polygon.
-    for spec in PIN_LAYERS:
-        shapes = cell.shapes(layout.layer(*spec))
-        pins = db.Region(shapes).merged()
-        shapes.clear()
-        for piece in pins.decompose_trapezoids_to_region().each():
-            shapes.insert(piece.bbox())
+    # SIGNAL PINS
+    # Magic takes a port only from a pin rectangle under the label, and its LEF has that
+    # rectangle alone as the pin, with the OBS held off it by a spacing. The pin is therefore
+    # the contact pad at the label where there is one, so that only wires of minimum
+    # width leave it, and otherwise the largest piece of the wire under the label.
+    metal = db.Region(cell.shapes(layout.layer(*METAL1))).merged()
+    pin_shapes = cell.shapes(layout.layer(*METAL1_PIN))
+    rails = [shape.bbox() for shape in pin_shapes.each() if shape.bbox().width() == box.width()]
+    pin_shapes.clear()
+    for rail in rails:
+        pin_shapes.insert(rail)
+    half = pad // 2
+    for shape in cell.shapes(layout.layer(*METAL1_LABEL)).each():
+        if not shape.is_text() or shape.text.string in SUPPLIES:
+            continue
+        x, y = shape.text.x, shape.text.y
+        spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+        square = db.Region(db.Box(x - half, y - half, x + half, y + half))
+        if (square - metal).is_empty():
+            pin = square.bbox()
+        else:
+            pieces = metal.interacting(spot).decompose_trapezoids_to_region().interacting(spot)
+            if pieces.is_empty():
+                raise RuntimeError(f"pin label {shape.text.string} is on no Metal1")
+            pin = max((piece.bbox() for piece in pieces.each()), key=lambda b: b.area())
+        if not _covers_grid_point(pin):
+            raise RuntimeError(f"pin {shape.text.string} at {pin} covers no point of the pin grid")
+        pin_shapes.insert(pin)
 
     for info in layout.layer_infos():
         if (info.layer, info.datatype) in LABEL_LAYERS:
@@ -222,7 +253,8 @@ def main():
     output = remap_layers(layout, tech.output_map)
     output.dbu = t.DBU_UM
     cell = output.cell(args.cell)
-    width = fit_to_template(output, cell)
+    pad = tech.via_size[l_ndiff_contact] + 2 * tech.minimum_enclosure[(l_metal1, l_ndiff_contact)]
+    width = fit_to_template(output, cell, pad)
     if width % t.SITE_WIDTH:
         raise RuntimeError(f"width {width} nm is not whole sites")
     output.write(args.out)
