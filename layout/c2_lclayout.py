@@ -54,7 +54,7 @@ TECH_FILE = os.path.join(ROOT, "tech", "sg13g2_lclayout.py")
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 # SEARCH LIMITS
-PLACEMENTS = int(os.environ.get("C2_PLACEMENTS", "20"))
+PLACEMENTS = 20
 ROUTE_ITERATIONS = 200
 
 # GDS LAYERS AFTER REMAPPING
@@ -211,7 +211,9 @@ def fit_to_template(layout, cell, pad):
         if (square - metal).is_empty():
             pin = square.bbox()
         else:
-            pieces = metal.interacting(spot).decompose_trapezoids_to_region().interacting(spot)
+            pieces = metal.interacting(spot).decompose_trapezoids_to_region()
+            pieces.merged_semantics = False
+            pieces = pieces.interacting(spot)
             if pieces.is_empty():
                 raise RuntimeError(f"pin label {shape.text.string} is on no Metal1")
             pin = max((piece.bbox() for piece in pieces.each()), key=lambda b: b.area())

@@ -61,7 +61,9 @@ output_writers = []
 # less than Act.b between the two Activ shapes.
 unit_cell_width = 2 * t.SITE_WIDTH
 unit_cell_height = t.HEIGHT
-gate_length = 130
+# lv devices at minimum length; the schematic's own length is not used for drawing.
+gate_length_nmos = RULE["Gat_a1"]
+gate_length_pmos = RULE["Gat_a2"]
 gate_extension = RULE["Gat_c"]
 power_rail_width = t.RAIL_WIDTH
 power_layer = [l_metal1]
@@ -81,9 +83,10 @@ routing_grid_pitch_x = t.PIN_X_PITCH
 routing_grid_pitch_y = t.PIN_Y_PITCH
 grid_offset_x = t.PIN_X_PITCH
 grid_offset_y = 0
-grid_ys = list(range(0, t.HEIGHT + 1, t.PIN_Y_PITCH))
+grid_ys = list(range(0, t.HEIGHT + 1, t.PIN_Y_PITCH))  # lclayout appends its contact rows here
 
-# Diffusion takes contacts only. It must be listed, or source and drain nets get no terminals.
+# Poly and Metal1 only, so Metal2 stays free for the router above. Diffusion takes
+# contacts only, and it must be listed, or source and drain nets get no terminals.
 routing_layers = {
     l_ndiffusion: "",
     l_pdiffusion: "",
@@ -147,8 +150,6 @@ minimum_enclosure = {
     (l_metal1, l_via1): RULE["V1_c1"],
     (l_metal2, l_via1): RULE["V1_c1"],
     (l_nwell, l_pdiffusion): RULE["NW_c"],
-    (l_nplus, l_ndiff_contact): RULE["Cnt_c"],
-    (l_pplus, l_pdiff_contact): RULE["Cnt_c"],
 }
 
 minimum_notch = {
@@ -158,9 +159,8 @@ minimum_notch = {
     l_metal1: RULE["M1_b"],
 }
 
-# Areas in nm^2.
 min_area = {
-    l_metal1: RULE["M1_d"] * 1000,
+    l_metal1: RULE["M1_d"] * 1000,  # the table holds um^2, lclayout wants nm^2
 }
 
 # ROUTING COSTS

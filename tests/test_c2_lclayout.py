@@ -1,0 +1,138 @@
+import os
+import sys
+
+import klayout.db as db
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+sys.path.insert(0, ROOT)
+
+import c2_lclayout as c2  # noqa: E402
+from tech import template as t  # noqa: E402
+
+CDL = """.SUBCKT INV A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+.ENDS
+"""
+
+
+# NETLIST
+def test_c2_schematic_converts():
+    with open(os.path.join(ROOT, "cells", "C2", "C2.cdl")) as handle:
+        lines = c2.lclayout_netlist(handle.read(), "C2").splitlines()
+    assert lines[0].startswith(".SUBCKT C2 ")
+    assert lines[-1] == ".ENDS"
+    devices = lines[1:-1]
+    assert len(devices) == 12
+    assert sum(line.split()[5] == "nmos" for line in devices) == 6
+    assert sum(line.split()[5] == "pmos" for line in devices) == 6
+
+
+def test_device_line():
+    lines = c2.lclayout_netlist(CDL, "INV").splitlines()
+    assert lines[1] == "MN1 Y A VSS VSS nmos W=740n L=130n"
+    assert lines[2] == "MP1 Y A VDD VDD pmos W=1.12u L=130n"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("sg13_lv_nmos", "sg13_hv_nmos"),
+    ("m=1 w=740n", "m=2 w=740n"),
+    ("w=740n l=130n ng=1", "w=740n l=130n ng=2"),
+    (" w=740n", ""),
+])
+def test_device_refused(old, new):
+    with pytest.raises(c2.NetlistError):
+        c2.lclayout_netlist(CDL.replace(old, new, 1), "INV")
+
+
+def test_other_element_refused():
+    with pytest.raises(c2.NetlistError):
+        c2.lclayout_netlist(CDL.replace(".ENDS", "R1 A Y 1k\n.ENDS"), "INV")
+
+
+@pytest.mark.parametrize("text", [CDL.replace(".ENDS\n", ""), ""])
+def test_missing_subcircuit(text):
+    with pytest.raises(c2.NetlistError):
+        c2.lclayout_netlist(text, "INV")
+
+
+def test_wrong_cell_name():
+    with pytest.raises(c2.NetlistError):
+        c2.lclayout_netlist(CDL, "NAND2")
+
+
+# PIN GRID
+def test_grid_point_on_edges():
+    x, y = t.PIN_X_PITCH, t.PIN_Y_PITCH
+    assert c2._covers_grid_point(db.Box(x - 260, y - 260, x, y))
+    assert c2._covers_grid_point(db.Box(x, y, x + 260, y + 260))
+
+
+def test_grid_point_just_missed():
+    x, y = t.PIN_X_PITCH, t.PIN_Y_PITCH
+    assert not c2._covers_grid_point(db.Box(x + 5, y, x + 265, y + 260))
+    assert not c2._covers_grid_point(db.Box(x, y + 5, x + 260, y + 265))
+    assert not c2._covers_grid_point(db.Box(x - 265, y - 260, x - 5, y))
+
+
+# TEMPLATE FIT
+def _cell(width=960, height=t.HEIGHT, label=(480, 1680), wire=True):
+    layout = db.Layout()
+    cell = layout.create_cell("X")
+
+    def put(spec, shape):
+        cell.shapes(layout.layer(*spec)).insert(shape)
+
+    put(c2.BOUNDARY, db.Box(0, 0, width, height))
+    put(c2.NWELL, db.Box(-310, 5000, width + 310, height + 310))
+    put(c2.PSD, db.Box(-310, 5000, width + 310, height + 310))
+    put(c2.METAL1, db.Box(350, 1550, 610, 1810))
+    if wire:
+        put(c2.METAL1, db.Box(400, 1810, 560, 3000))
+    put(c2.METAL1_PIN, db.Path([db.Point(0, 0), db.Point(width, 0)], t.RAIL_WIDTH))
+    put(c2.METAL1_PIN, db.Polygon(db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()[0]))
+    put(c2.METAL1_LABEL, db.Text("A", *label))
+    put(c2.METAL1_LABEL, db.Text("VSS", width // 2, 0))
+    put(c2.METAL1, db.Text("n", 480, 2000))
+    return layout, cell
+
+
+def test_fit_bands_and_pins():
+    layout, cell = _cell()
+    assert c2.fit_to_template(layout, cell, 260) == 960
+    for spec in (c2.NWELL, c2.PSD):
+        band = db.Region(cell.shapes(layout.layer(*spec)))
+        assert (band ^ db.Region(db.Box(0, t.Y_NW, 960, t.HEIGHT))).is_empty()
+    pins = sorted(str(shape.bbox()) for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each())
+    assert pins == sorted([str(db.Box(0, -220, 960, 220)), str(db.Box(350, 1550, 610, 1810))])
+    assert not any(shape.is_text() for shape in cell.shapes(layout.layer(*c2.METAL1)).each())
+
+
+def test_fit_pin_on_wire():
+    layout, cell = _cell(label=(480, 2520))
+    c2.fit_to_template(layout, cell, 260)
+    pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
+    assert db.Box(400, 1810, 560, 3000) in pins
+
+
+def test_fit_label_off_metal():
+    layout, cell = _cell(label=(480, 4200))
+    with pytest.raises(RuntimeError):
+        c2.fit_to_template(layout, cell, 260)
+
+
+def test_fit_pin_off_grid():
+    layout, cell = _cell(label=(480, 2900), wire=True)
+    cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(700, 2850, 900, 2950))
+    cell.shapes(layout.layer(*c2.METAL1_LABEL)).insert(db.Text("B", 800, 2900))
+    with pytest.raises(RuntimeError):
+        c2.fit_to_template(layout, cell, 260)
+
+
+def test_fit_wrong_outline():
+    layout, cell = _cell(height=t.HEIGHT - 420)
+    with pytest.raises(RuntimeError):
+        c2.fit_to_template(layout, cell, 260)
