@@ -41,9 +41,9 @@ build/gds/TAP.gds: layout/tap.py tech/template.py ubex/draw.py | setup
 	@mkdir -p $(@D)
 	$(PY) layout/tap.py $@
 
-build/gds/C2.gds: layout/c2.py tech/template.py ubex/draw.py | setup
+build/gds/C2.gds: layout/c2_lclayout.py tech/sg13g2_lclayout.py tech/template.py cells/C2/C2.cdl | setup
 	@mkdir -p $(@D)
-	$(PY) layout/c2.py $@
+	$(PY) layout/c2_lclayout.py $@
 
 # VIEWS
 views: $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/UbexSite.lef

@@ -133,4 +133,15 @@ The island PMOS moved up 50 nm, and with it every band above. The second run (20
 lclayout
 --------
 
-Single-supply cells were to be placed and routed by lclayout 0.0.18 with the project's own SG13G2 technology file. The outcome of the attempt on C2 is recorded here once it has run.
+C2 is placed and routed by lclayout 0.0.18 (``layout/c2_lclayout.py``) with the project's technology file ``tech/sg13g2_lclayout.py``. The technology file takes every template number from ``tech/template.py`` and every rule value from the kit's DRC rule table. The cell passes drc, abutment, lvs, pex, lef and original in ``signoff run``. It is 6.72 um wide (14 sites), and lclayout takes about 13 s to draw it. Getting there needed the following:
+
+- lclayout tells NMOS from PMOS by the first letter of the model name, so ``sg13_lv_nmos`` would read as a PMOS. The script writes a converted netlist into build/lclayout, and the CDL stays the schematic.
+- Gates sit on a pitch of two sites (0.96 um). On one site a contact between two gates cannot keep Cnt.f (0.13 + 2 × 0.11 + 0.16 = 0.51 um), and lclayout then stops with a net that has no routing terminal. The 0.48 × 0.42 um routing and pin grid is kept.
+- The NWell start is set to ``Y_NW`` through the technology file's NWell-to-PWell spacing. lclayout still draws a well box round each PMOS that crosses the cell's sides, so NWell and pSD are redrawn as the band from ``Y_NW`` to the top edge after lclayout.
+- lclayout's own well taps are switched off, because TAP ties the wells.
+- Its notch filler fails under KLayout 0.30 on polygons with properties. The same fill is done in our script.
+- Its routing changed from run to run, because its router iterates sets whose members hash by address (``None`` on Python 3.11) or by the string hash seed. The script restarts itself once with a fixed hash seed and address randomisation off. The search is bounded by counts (20 placements, 200 routing iterations), and the C2 LEF rebuilds byte for byte.
+- lclayout treats a rail as a minimum-width wire when it checks spacing. The Activ therefore starts 0.43 um from the rail's centre line, which keeps every contact row 0.23 um from the rail.
+- Magic makes a port only from a pin rectangle under the label, so the pin is the contact pad under the label, checked to cover a point of the pin grid.
+
+The same C2 drawn with klayout.db, with both transistor rows on one gate order and diffusion shared between gates, was 3.84 um wide (8 sites) and passed the same six checks (commit 7d943d1). lclayout's C2 therefore costs 1.75 times the area. A 0.72 um gate pitch on a 0.24 um routing grid routed C2 in 5.04 um, but that grid is not the kit's routing pitch and the cell is not a whole number of sites, so it was not taken further.
