@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, each reviewer hunting one kind of failure (normal operation, limits and mode changes, budgets). A second set of cases was later raised by reading the plan and the specification. This note keeps the result in the project's terms. A case is closed only by the test or run named against it. Until then it stands in signoff/pending.
+The plan went through one round of design review before any design work, each reviewer hunting one kind of failure (normal operation, limits and mode changes, budgets). A second set of cases was later raised by reading the plan and the specification. This note keeps the result in the project's terms. A case is closed only by the test or run named against it. Until then it stands in signoff/pending.
 
 First review
 ------------
@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These cases were raised by reading only. Each was worked through the plan's controller table or its rules here, and each holds for the plan as written. None of the parts they concern is built yet, so each is a row of signoff/pending, and the rule it asks for belongs to the part's description.
+These cases were raised by reading only. Cases 1 and 5 were worked here through the plan's controller table, and cases 2 and 4 against the plan's text, and each holds for the plan as written. Case 3 was simulated at the device level (below). None of the parts they concern is built yet, so each is a row of signoff/pending, and the rule it asks for belongs to the part's description.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ These cases were raised by reading only. Each was worked through the plan's cont
    * - 3
      - Up-shifters are admitted at ss only at 125 °C. A cold slow die raises the hv threshold by roughly 0.15 V, which takes much of the pull-down's overdrive at 1.026 V but little of the latch PMOS's, so a shifter can stick with every row passing. The REQH clamp shares the weakness.
      - A project corner at ss and −40 °C with the same supply box, used for sizing admission, the swing benches and the macro bench with the clamp.
-     - not built (case:cold_slow_shifter)
+     - Partly wrong, and still open (case:cold_slow_shifter). ``benches/review/cold_ss_hv.sp`` (run 2026-12-19, ss, W 1 um) gives the hv NMOS threshold at 100 nA/um as 0.480 V at 125 °C and 0.625 V at −40 °C, so the threshold shift holds. But its current at Vgs 1.026 V and Vds 3.15 V rises from 21.5 to 30.2 uA, 1.41 times, while the hv PMOS at full gate drive rises from 161 to 209 uA, 1.30 times. The pull-down therefore wins more easily when cold, and the case fails for the shifter's latch. It still holds for the clamp, whose trip point is set by a threshold. The corner is kept as a rule of the parts, and the shifter and clamp benches will show it.
    * - 4
      - Only ACK's fall is timed by STA. A completion can be granted anywhere in CLK's high phase, so ACK's rise can arrive up to a high phase later than a CLK-rising arc says, and its arrival at the digitiser's flops sweeps across the sampling edge.
      - ACK's rise gets a latest arc from CLK falling, with a stated resolution allowance, for setup, and an earliest arc from CLK rising for hold.
