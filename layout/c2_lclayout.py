@@ -49,6 +49,7 @@ from lclayout.standalone import LcLayout  # noqa: E402
 from lclayout.writer.writer import remap_layers  # noqa: E402
 
 from tech import template as t  # noqa: E402
+from ubex.draw import LAYERS  # noqa: E402
 
 TECH_FILE = os.path.join(ROOT, "tech", "sg13g2_lclayout.py")
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -58,13 +59,13 @@ PLACEMENTS = 20
 ROUTE_ITERATIONS = 200
 
 # GDS LAYERS AFTER REMAPPING
-NWELL = (31, 0)
-PSD = (14, 0)
-BOUNDARY = (189, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_LABEL = (8, 25)
-LABEL_LAYERS = {(8, 25), (10, 25)}
+NWELL = LAYERS["NWell"]
+PSD = LAYERS["pSD"]
+BOUNDARY = LAYERS["prBoundary"]
+METAL1 = LAYERS["Metal1"]
+METAL1_PIN = LAYERS["Metal1.pin"]
+METAL1_LABEL = LAYERS["Metal1.text"]
+LABEL_LAYERS = {LAYERS["Metal1.text"], LAYERS["Metal2.text"]}
 SUPPLIES = {"VDD", "VSS"}
 
 
