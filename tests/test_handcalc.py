@@ -1,0 +1,173 @@
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ubex import handcalc
+
+CASES = Path(__file__).parent / "cases" / "handcalc"
+MODELS = CASES / "models"
+ROOT = Path(__file__).parent.parent
+EPSILON = 3.9 * 8.8541878176e-12
+
+
+def pair():
+    return (CASES / "pair.cdl").read_text()
+
+
+# HAND ARITHMETIC ON THE TOY MODELS
+# nmos on A: w=1u l=130n, no offsets, LEcv = 130n - 2*10n, TOXO 2n, LOV 20n over 2n, CFRW 1e-16.
+NMOS_ON_A = (EPSILON * 1e-6 * 110e-9 / 2e-9
+             + 2 * EPSILON * 1e-6 * 20e-9 / 2e-9
+             + 2 * 1e-16 * 1.0)
+
+# pmos on B: w=2u ng=2 m=2, so four fingers of 1u. LVAR = 20n * (1 - 0.065 * 1u/130n) = 10n.
+# Lcv = 130n + 10n - 10n, LEcv = Lcv - 2*10n, Wcv = 1u + 5n, WEcv = Wcv - 2*5n, TOXO 1.25 * 2n.
+PMOS_FINGER = (EPSILON * 0.995e-6 * 110e-9 / 2.5e-9
+               + 2 * EPSILON * 0.995e-6 * 25e-9 / 2.5e-9
+               + 2 * (2e-16 / 2) * 1.005
+               + 1e-17 * 0.13)
+PMOS_ON_B = 4 * PMOS_FINGER
+
+
+@pytest.mark.parametrize("cell", ["PAIR", "PAIR_REVERSED"])
+def test_pair_by_hand(cell):
+    oxide = handcalc.read_oxide(MODELS)
+    a = handcalc.gate_capacitance(pair(), cell, "A", oxide)
+    b = handcalc.gate_capacitance(pair(), cell, "B", oxide)
+    assert a == pytest.approx(NMOS_ON_A, rel=1e-9)
+    assert b == pytest.approx(PMOS_ON_B, rel=1e-9)
+    assert a == pytest.approx(2.78985e-15, rel=1e-5)
+    assert b == pytest.approx(9.6050e-15, rel=1e-4)
+
+
+def test_extracted_overlap_from_pre_layout():
+    oxide = handcalc.read_oxide(MODELS, pre_layout=0)
+    expected = NMOS_ON_A - 2 * EPSILON * 1e-6 * 5e-9 / 2e-9
+    assert handcalc.gate_capacitance(pair(), "PAIR", "A", oxide) == pytest.approx(expected, rel=1e-9)
+
+
+def test_figures_name_their_source():
+    oxide = handcalc.read_oxide(MODELS)
+    nmos = oxide.devices["sg13_lv_nmos"]
+    assert nmos.cox == pytest.approx(EPSILON / 2e-9)
+    assert nmos.overlap_per_width == pytest.approx(EPSILON * 20e-9 / 2e-9)
+    assert nmos.fringe_per_width(ng=2) == pytest.approx(0.5e-10)
+    cox, where = oxide.figures()["sg13_lv_pmos"]["Cox (F/m2)"]
+    assert cox == pytest.approx(EPSILON / 2.5e-9)
+    assert ".model toy_pmos_psp, TOXO" in where
+    assert "toy_pmos_toxo = 1.25 from cornerMOSlv.lib .LIB mos_tt" in where
+
+
+def test_gate_width_counts_multiplier():
+    assert handcalc.gate_width(pair(), "PAIR", "B") == pytest.approx(4e-6)
+
+
+@pytest.mark.parametrize("cell, pin, message", [
+    ("NOR2", "A", "no .SUBCKT NOR2"),
+    ("PAIR", "Y", "no device has its gate on Y"),
+    ("PAIR", "Z", "Z is not a port"),
+    ("HV_GATE", "A", "sg13_hv_nmos, which has no oxide data"),
+    ("INSTANCE_ON_PIN", "A", "X0 on A is not a MOS device"),
+])
+def test_bad_schematic_request_fails(cell, pin, message):
+    with pytest.raises(handcalc.HandCalcError, match=message):
+        handcalc.gate_capacitance(pair(), cell, pin, handcalc.read_oxide(MODELS))
+
+
+@pytest.mark.parametrize("cell", ["EMPTY_LENGTH", "BAD_WIDTH", "NO_BULK", "NO_LENGTH", "HALF_FINGER"])
+def test_garbled_device_line_fails(cell):
+    with pytest.raises(handcalc.HandCalcError, match="unreadable device line"):
+        handcalc.gate_capacitance((CASES / "garbled.cdl").read_text(), cell, "A", handcalc.read_oxide(MODELS))
+
+
+def test_missing_model_parameter_fails(tmp_path):
+    shutil.copytree(MODELS, tmp_path, dirs_exist_ok=True)
+    card = tmp_path / "sg13g2_moslv_parm.lib"
+    text = card.read_text()
+    assert "toxovo        =  2e-09" in text
+    card.write_text(text.replace("toxovo        =  2e-09", ""))
+    with pytest.raises(handcalc.HandCalcError, match="toy_nmos_psp has no parameter TOXOVO"):
+        handcalc.read_oxide(tmp_path)
+
+
+def test_garbled_model_parameter_fails(tmp_path):
+    shutil.copytree(MODELS, tmp_path, dirs_exist_ok=True)
+    card = tmp_path / "sg13g2_moslv_parm.lib"
+    card.write_text(card.read_text().replace("cfrw          =  '1e-16 / ng'", "cfrw          =  '1e-16 ** ng'"))
+    with pytest.raises(handcalc.HandCalcError, match="CFRW: cannot evaluate"):
+        handcalc.read_oxide(tmp_path)
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("mos_ss", "'toy_pmos_toxo' is not defined"),
+    ("mos_ff", "no section .LIB mos_ff"),
+])
+def test_corner_problem_fails(corner, message):
+    with pytest.raises(handcalc.HandCalcError, match=message):
+        handcalc.read_oxide(MODELS, corner=corner)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    with pytest.raises(handcalc.HandCalcError, match="cannot read"):
+        handcalc.read_oxide(tmp_path / "nokit")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(handcalc.HandCalcError, match="PDK_ROOT is not set"):
+        handcalc.read_oxide()
+
+
+# WIRING
+
+def test_wiring_both_pins():
+    text = (CASES / "wiring.spice").read_text()
+    assert handcalc.wiring_capacitance(text, "PAIR", "A") == pytest.approx(1e-16 + 2.5e-16 + 0.4e-15)
+    assert handcalc.wiring_capacitance(text, "PAIR", "B") == pytest.approx(1e-16 + 3e-17)
+
+
+@pytest.mark.parametrize("cell, pin, message", [
+    ("NOR2", "A", "no .SUBCKT NOR2"),
+    ("PAIR", "Z", "Z is not a port"),
+    ("BADCAP", "A", "unreadable capacitor line"),
+    ("NOCAP", "A", "no capacitor touches A"),
+])
+def test_bad_extraction_fails(cell, pin, message):
+    with pytest.raises(handcalc.HandCalcError, match=message):
+        handcalc.wiring_capacitance((CASES / "wiring.spice").read_text(), cell, pin)
+
+
+# C2 AGAINST THE KIT'S INVERTER
+
+def kit_inverter():
+    """Input capacitance and gate width of the kit's sg13g2_inv_1 at the typical corner."""
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    liberty = (cells / "lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    assert re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)", liberty)
+    cell = re.search(r"cell \(\"?sg13g2_inv_1\"?\) \{(.*?)\n  cell \(", liberty, re.S)
+    assert cell, "sg13g2_inv_1 not found in the kit's Liberty"
+    pin = re.search(r"pin \(\"?A\"?\) \{.*?\n\s*capacitance : ([0-9.eE+-]+);", cell.group(1), re.S)
+    assert pin, "no capacitance on pin A of sg13g2_inv_1"
+    schematic = (cells / "cdl/sg13g2_stdcell.cdl").read_text()
+    return float(pin.group(1)) * 1e-12, schematic
+
+
+@pytest.mark.parametrize("pre_layout", [1, 0])
+def test_method_on_kit_inverter(pre_layout):
+    # The kit's own characterised figure for a cell of the same devices and length, 130n.
+    liberty, schematic = kit_inverter()
+    gate = handcalc.gate_capacitance(schematic, "sg13g2_inv_1", "A", handcalc.read_oxide(pre_layout=pre_layout))
+    assert liberty / 1.5 < gate < liberty * 1.5
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_c2_plausible(pin):
+    liberty, schematic = kit_inverter()
+    c2 = (ROOT / "cells/C2/C2.cdl").read_text()
+    scaled = liberty * handcalc.gate_width(c2, "C2", pin) / handcalc.gate_width(schematic, "sg13g2_inv_1", "A")
+
+    schematic_gate = handcalc.gate_capacitance(c2, "C2", pin, handcalc.read_oxide(pre_layout=1))
+    gate, wiring = handcalc.expected_input_capacitance(pin)
+    for figure in (schematic_gate, gate, gate + wiring):
+        assert scaled / 1.5 < figure < scaled * 1.5
+    assert 0 < wiring < gate < schematic_gate

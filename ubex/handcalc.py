@@ -1,0 +1,408 @@
+"""Hand calculation of a cell's input capacitance from device sizes and the kit's MOS model cards."""
+
+import ast
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+EPSILON_0 = 8.8541878176e-12  # F/m, the value the PSP source uses
+MICRON = 1e-6  # PSP's LEN and WEN
+CORNER_FILE = "cornerMOSlv.lib"
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# The charge-model figures of PSP 103.6 with global geometry scaling (SWGEO 1 or 2), as in the
+# kit's Verilog-A source libs.tech/verilog-a/psp103/PSP103_module.include. The kit gives the overlap
+# through LOV and TOXOVO, from which PSP derives CGOV, and the fringe through CFRW.
+# TOXO is the model's physical thickness (2.24 nm nmos, 1.97 nm pmos at mos_tt). The 2.45 nm and
+# 2.65 nm of the SG13G2 Process Specification, section 2.16, are capacitance-equivalent thicknesses
+# that include poly depletion and the inversion layer, which PSP models separately, so they are not used.
+GEOMETRY = ("swgeo", "lvaro", "lvarl", "lvarw", "wvaro", "wvarl", "wvarw", "lap", "wot", "dlq", "dwq")
+OXIDE = ("epsroxo", "toxo", "toxovo", "lov", "cfrw", "cgbovl", "swjunasym")
+DRAIN_SIDE = ("toxovdo", "lovd", "cfrdw")
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
+
+
+class HandCalcError(ValueError):
+    pass
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise HandCalcError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SCALE[match.group(2).lower()]
+    return value
+
+
+def evaluate(expression, names, where):
+    """Value of a SPICE parameter expression using +, -, *, / and names."""
+    text = expression.strip().strip("'")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError:
+        try:
+            return spice_number(text)
+        except HandCalcError:
+            raise HandCalcError(f"{where}: cannot evaluate {expression!r}") from None
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            key = node.id.lower()
+            if key not in names:
+                raise HandCalcError(f"{where}: '{node.id}' is not defined in the kit's corner section or subcircuit")
+            return names[key]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = walk(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = walk(node.left), walk(node.right)
+            if isinstance(node.op, ast.Add):
+                return left + right
+            if isinstance(node.op, ast.Sub):
+                return left - right
+            if isinstance(node.op, ast.Mult):
+                return left * right
+            return left / right
+        raise HandCalcError(f"{where}: cannot evaluate {expression!r}")
+
+    return walk(tree)
+
+
+# KIT MODEL CARDS
+
+@dataclass(frozen=True)
+class DeviceModel:
+    device: str
+    model: str
+    parameters: dict  # parameter name to the kit's text
+    names: dict  # corner and subcircuit parameters the text may use
+    origin: dict  # name to where it was defined
+    model_file: str
+    corner: str
+    pre_layout: int
+
+    def value(self, name, ng=1):
+        if name not in self.parameters:
+            raise HandCalcError(f"{self.model_file}: .model {self.model} has no parameter {name.upper()}")
+        names = dict(self.names, ng=float(ng), pre_layout=float(self.pre_layout))
+        return evaluate(self.parameters[name], names, f"{self.model_file} .model {self.model} {name.upper()}")
+
+    def source(self, name):
+        text = self.parameters.get(name, "missing")
+        where = f"{self.model_file}, .model {self.model}, {name.upper()} = {text}"
+        for word in sorted({word.lower() for word in re.findall(r"[A-Za-z_]\w*", text)}):
+            if word == "pre_layout":
+                where += f", pre_layout = {self.pre_layout}"
+            elif word == "ng":
+                where += ", ng of the device"
+            elif word in self.names:
+                where += f", {word} = {self.names[word]:g} from {self.origin[word]}"
+        return where
+
+    @property
+    def permittivity(self):
+        return EPSILON_0 * self.value("epsroxo")
+
+    @property
+    def oxide_thickness(self):
+        return self.value("toxo")
+
+    @property
+    def cox(self):
+        return self.permittivity / self.value("toxo")
+
+    @property
+    def overlap_per_width(self):
+        return self.permittivity * self.value("lov") / self.value("toxovo")
+
+    def fringe_per_width(self, ng=1):
+        return self.value("cfrw", ng) / MICRON
+
+    def figures(self):
+        return {
+            "Cox (F/m2)": (self.cox, self.source("toxo") + "; " + self.source("epsroxo")),
+            "overlap per edge (F/m)": (self.overlap_per_width, self.source("lov") + "; " + self.source("toxovo")),
+            "fringe per edge, ng=1 (F/m)": (self.fringe_per_width(), self.source("cfrw")),
+            "gate-bulk overlap for 1 um length (F)": (self.value("cgbovl"), self.source("cgbovl")),
+        }
+
+    def capacitance(self, width, length, ng=1, multiplier=1):
+        """Gate capacitance of one schematic device, in farads."""
+        get = lambda name: self.value(name, ng)
+        geometry = {name: get(name) for name in GEOMETRY}
+        finger = width / ng
+        inverse_length, inverse_width = MICRON / length, MICRON / finger
+
+        # Length and width offsets of the global model
+        if geometry["swgeo"] == 2:
+            delta_length = geometry["lvaro"] * (1 + geometry["lvarl"] * inverse_length)
+            delta_width = geometry["wvaro"] * (1 + geometry["wvarw"] * inverse_width)
+        elif geometry["swgeo"] == 1:
+            delta_length = geometry["lvaro"] * (1 + geometry["lvarl"] * inverse_length) * (1 + geometry["lvarw"] * inverse_width)
+            delta_width = geometry["wvaro"] * (1 + geometry["wvarl"] * inverse_length) * (1 + geometry["wvarw"] * inverse_width)
+        else:
+            raise HandCalcError(f"{self.model_file} .model {self.model}: SWGEO = {geometry['swgeo']:g}, only the global model (1 or 2) is handled")
+        length_cv = max(length + delta_length + geometry["dlq"], 1e-9)
+        width_cv = max(finger + delta_width + geometry["dwq"], 1e-9)
+        effective_length = max(length_cv - 2 * geometry["lap"], 1e-9)
+        effective_width = max(width_cv - 2 * geometry["wot"], 1e-9)
+
+        # Channel, overlap, fringe and gate-bulk terms per finger
+        permittivity = self.permittivity
+        channel = permittivity * effective_width * effective_length / get("toxo")
+        source_overlap = permittivity * effective_width * get("lov") / get("toxovo")
+        source_fringe = get("cfrw") * width_cv / MICRON
+        if get("swjunasym") == 0:
+            drain_overlap, drain_fringe = source_overlap, source_fringe
+        else:
+            drain_overlap = permittivity * effective_width * get("lovd") / get("toxovdo")
+            drain_fringe = get("cfrdw") * width_cv / MICRON
+        bulk = get("cgbovl") * length_cv / MICRON
+        return multiplier * ng * (channel + source_overlap + drain_overlap + source_fringe + drain_fringe + bulk)
+
+
+@dataclass(frozen=True)
+class Oxide:
+    corner: str
+    pre_layout: int
+    models: Path
+    devices: dict = field(default_factory=dict)
+
+    def figures(self):
+        return {device: model.figures() for device, model in self.devices.items()}
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise HandCalcError(f"cannot read {path}: {error.strerror}") from None
+
+
+def corner_section(models, corner):
+    path = models / CORNER_FILE
+    names, origin, includes = {}, {}, []
+    inside = found = False
+    for line in logical_lines(read_text(path)):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == corner.lower():
+            inside = found = True
+        elif keyword == ".endl" and inside:
+            inside = False
+        elif inside and keyword == ".param":
+            for name, value in ASSIGNMENT.findall(line):
+                names[name.lower()] = evaluate(value, names, f"{CORNER_FILE} .LIB {corner} {name}")
+                origin[name.lower()] = f"{CORNER_FILE} .LIB {corner}"
+        elif inside and keyword == ".include" and len(words) == 2:
+            includes.append(words[1].strip("'\""))
+    if not found:
+        raise HandCalcError(f"{path}: no section .LIB {corner}")
+    if not includes:
+        raise HandCalcError(f"{path}: section .LIB {corner} includes no model file")
+    return names, origin, includes
+
+
+def device_subcircuit(models, include, device):
+    """Defaults, parameter file and PSP model name of one kit device subcircuit."""
+    lines = logical_lines(read_text(models / include))
+    start = next((i for i, line in enumerate(lines)
+                  if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == device), None)
+    if start is None:
+        return None
+    defaults = {name.lower(): spice_number(value) for name, value in ASSIGNMENT.findall(lines[start])}
+    parameter_file = model = None
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0].lower() == ".include" and len(words) == 2 and parameter_file is None:
+            parameter_file = words[1].strip("'\"")
+
+        # The first instance is the rfmode=0 branch, which is the subcircuit default.
+        if words[0][0] in "Nn" and len(words) >= 6 and model is None:
+            model = words[5]
+    if parameter_file is None or model is None:
+        raise HandCalcError(f"{include}: subcircuit {device} names no parameter file or no model instance")
+    if defaults.get("rfmode", 0) != 0:
+        raise HandCalcError(f"{include}: subcircuit {device} defaults to rfmode = {defaults['rfmode']:g}")
+    return defaults, parameter_file, model
+
+
+def model_card(models, parameter_file, model):
+    lines = logical_lines(read_text(models / parameter_file))
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == ".model" and words[1] == model:
+            card = line.split(None, 3)[3] if len(words) > 3 else ""
+            return {name.lower(): value for name, value in ASSIGNMENT.findall(card)}
+    raise HandCalcError(f"{parameter_file}: no .model {model}")
+
+
+def read_oxide(models=None, corner="mos_tt", pre_layout=1):
+    """Oxide and overlap figures of sg13_lv_nmos and sg13_lv_pmos from the kit's ngspice models."""
+    if models is None:
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise HandCalcError("PDK_ROOT is not set")
+        models = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/models"
+    models = Path(models)
+    names, origin, includes = corner_section(models, corner)
+
+    devices = {}
+    for device in DEVICES:
+        found = [(include, device_subcircuit(models, include, device)) for include in includes]
+        found = [(include, result) for include, result in found if result]
+        if not found:
+            raise HandCalcError(f"{models}: no subcircuit {device} in the files of .LIB {corner}")
+        include, (defaults, parameter_file, model) = found[0]
+        parameters = model_card(models, parameter_file, model)
+        scope = dict(names)
+        scope_origin = dict(origin)
+        for name, value in defaults.items():
+            scope.setdefault(name, value)
+            scope_origin.setdefault(name, f"{include} .subckt {device}")
+        entry = DeviceModel(device, model, parameters, scope, scope_origin, parameter_file, corner, pre_layout)
+        needed = GEOMETRY + OXIDE + (DRAIN_SIDE if entry.value("swjunasym") else ())
+        for name in needed:
+            entry.value(name)
+        devices[device] = entry
+    return Oxide(corner, pre_layout, models, devices)
+
+
+# NETLISTS
+
+def subcircuit(text, cell, kind):
+    lines = logical_lines(text)
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            body = []
+            for inner in lines[i + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    return ports, body
+                body.append(inner)
+            raise HandCalcError(f"{kind}: .SUBCKT {cell} has no .ENDS")
+    raise HandCalcError(f"{kind}: no .SUBCKT {cell}")
+
+
+def element_lines(body):
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        yield line, words
+
+
+def devices_on_gate(cdl_text, cell, pin):
+    ports, body = subcircuit(cdl_text, cell, "schematic")
+    if pin not in ports:
+        raise HandCalcError(f"schematic: {pin} is not a port of {cell}")
+    devices = []
+    for line, words in element_lines(body):
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0] not in "Mm":
+            if pin in nodes:
+                raise HandCalcError(f"schematic {cell}: {words[0]} on {pin} is not a MOS device, only MOS gates are counted")
+            continue
+        if len(nodes) != 5 or len(words) - 1 != 5 + len(ASSIGNMENT.findall(line)):
+            raise HandCalcError(f"schematic {cell}: unreadable device line: {line.strip()}")
+        values = {name.lower(): value for name, value in ASSIGNMENT.findall(line)}
+        try:
+            width, length = spice_number(values["w"]), spice_number(values["l"])
+            ng = spice_number(values.get("ng", "1"))
+            multiplier = spice_number(values.get("m", "1"))
+        except (KeyError, HandCalcError):
+            raise HandCalcError(f"schematic {cell}: unreadable device line: {line.strip()}") from None
+        if width <= 0 or length <= 0 or multiplier <= 0 or ng < 1 or ng != int(ng):
+            raise HandCalcError(f"schematic {cell}: unreadable device line: {line.strip()}")
+        if nodes[1] == pin:
+            devices.append((words[0], nodes[4], width, length, int(ng), multiplier))
+    if not devices:
+        raise HandCalcError(f"schematic {cell}: no device has its gate on {pin}")
+    return devices
+
+
+def gate_width(cdl_text, cell, pin):
+    """Drawn gate width on a pin, counting m, in metres."""
+    return sum(width * multiplier for _, _, width, _, _, multiplier in devices_on_gate(cdl_text, cell, pin))
+
+
+def gate_capacitance(cdl_text, cell, pin, oxide):
+    """Sum over the devices whose gate is on pin of channel, overlap, fringe and gate-bulk capacitance, in farads."""
+    total = 0.0
+    for name, model, width, length, ng, multiplier in devices_on_gate(cdl_text, cell, pin):
+        if model not in oxide.devices:
+            raise HandCalcError(f"schematic {cell}: {name} is a {model}, which has no oxide data")
+        total += oxide.devices[model].capacitance(width, length, ng, multiplier)
+    return total
+
+
+def wiring_capacitance(spice_text, cell, pin):
+    """Sum of the extracted capacitors between pin and any other net, in farads."""
+    ports, body = subcircuit(spice_text, cell, "extracted netlist")
+    if pin not in ports:
+        raise HandCalcError(f"extracted netlist: {pin} is not a port of {cell}")
+    total, count = 0.0, 0
+    for line, words in element_lines(body):
+        if words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise HandCalcError(f"extracted netlist {cell}: unreadable capacitor line: {line.strip()}")
+        if pin not in words[1:3] or words[1] == words[2]:
+            continue
+        try:
+            total += spice_number(words[3])
+        except HandCalcError:
+            raise HandCalcError(f"extracted netlist {cell}: unreadable capacitor line: {line.strip()}") from None
+        count += 1
+    if not count:
+        raise HandCalcError(f"extracted netlist {cell}: no capacitor touches {pin}")
+    return total
+
+
+# C2
+
+def expected_input_capacitance(pin, pre_layout=0, corner="mos_tt"):
+    """Gate and wiring capacitance of C2 on pin, in farads, from the schematic and the extracted netlist.
+
+    The default pre_layout=0 is what the kit's models apply to the devices of the extracted netlist.
+    Use pre_layout=1 for a schematic-only estimate.
+    """
+    schematic = read_text(ROOT / "cells/C2/C2.cdl")
+    extracted_path = ROOT / "build/extracted/C2.spice"
+    if not extracted_path.exists():
+        raise HandCalcError(f"{extracted_path} is missing, made by 'signoff extract signoff/ubex.toml C2'")
+    oxide = read_oxide(corner=corner, pre_layout=pre_layout)
+    gate = gate_capacitance(schematic, "C2", pin, oxide)
+    wiring = wiring_capacitance(extracted_path.read_text(), "C2", pin)
+    return gate, wiring
