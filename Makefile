@@ -3,13 +3,14 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := TAP C2
+CORNERS := typ slow
 KLAYOUT_APP := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIGNOFF := signoff run signoff/ubex.toml
 
 # Each stage prints its wall and CPU time to the log.
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s sys"; time $(MAKE) --no-print-directory $(1)
 
-.PHONY: all test setup pytest cells views signoff strawman update-views clean
+.PHONY: all test setup pytest cells views lef liberty verilog signoff strawman update-views datasheets clean
 
 all:
 	@$(call stage,setup)
@@ -17,11 +18,12 @@ all:
 	@$(call stage,views)
 	@$(call stage,signoff)
 
+# Some tests read the extracted netlists and the Liberty, so pytest follows the views.
 test:
 	@$(call stage,setup)
-	@$(call stage,pytest)
 	@$(call stage,cells)
 	@$(call stage,views)
+	@$(call stage,pytest)
 	@$(call stage,signoff)
 
 setup: $(VENV)/.installed
@@ -46,7 +48,9 @@ build/gds/C2.gds: layout/c2_lclayout.py tech/sg13g2_lclayout.py tech/template.py
 	$(PY) layout/c2_lclayout.py $@
 
 # VIEWS
-views: $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/UbexSite.lef
+views: lef liberty verilog
+
+lef: $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/UbexSite.lef
 
 define lef_rule
 build/lef/$(1).lef: build/gds/$(1).gds cells/$(1)/$(1).cdl layout/lef.tcl ubex/views.py
@@ -59,8 +63,39 @@ build/lef/UbexSite.lef: ubex/site_lef.py tech/template.py | setup
 	@mkdir -p $(@D)
 	$(PY) ubex/site_lef.py $@
 
+# CHARACTERISATION on the netlists that signoff extracts
+define extract_rule
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).cdl
+	signoff extract signoff/ubex.toml $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call extract_rule,$(c))))
+
+build/char/run.json: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c)/$(c).toml) \
+		ubex/characterise.py ubex/logic.py signoff/ubex.limits.toml | setup
+	rm -rf build/char
+	$(PY) -m ubex.characterise $(CELLS)
+
+liberty: $(foreach k,$(CORNERS),build/lib/ubex_$(k).lib)
+
+build/lib/ubex_%.lib: build/char/run.json ubex/liberty.py $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(PY) -m ubex.liberty $(CELLS) --corner $* --out $@
+
+verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)
+
+define verilog_rule
+build/verilog/$(1).v: cells/$(1)/$(1).v build/lib/ubex_typ.lib ubex/verilog.py
+	$$(PY) -m ubex.verilog $(1) --lib build/lib/ubex_typ.lib --out build/verilog
+endef
+$(foreach c,$(CELLS),$(eval $(call verilog_rule,$(c))))
+
+datasheets: views
+	$(PY) -m ubex.datasheet $(CELLS) --lib-dir build/lib --char build/char --out doc/datasheets
+
 update-views: views
+	mkdir -p views/lef views/lib views/verilog
 	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 
 # SIGN-OFF
 signoff: cells views

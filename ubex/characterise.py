@@ -525,7 +525,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted", type=Path)
     parser.add_argument("--out", default="build/char", type=Path)
     parser.add_argument("--corner", action="append", help="only these corners of the limits file")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
         chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
