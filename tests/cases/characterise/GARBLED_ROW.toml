@@ -1,0 +1,19 @@
+[supplies]
+VDD = "primary_power"
+VSS = "primary_ground"
+
+[pins]
+A = {direction = "input"}
+B = {direction = "input"}
+Y = {direction = "output", state_function = "IQ"}
+
+# The second row has lost its node column
+[statetable]
+inputs = ["A", "B"]
+nodes = ["IQ"]
+table = [
+    "L L : - : L",
+    "H H : H",
+    "L H : - : N",
+    "H L : - : N",
+]

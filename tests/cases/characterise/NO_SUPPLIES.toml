@@ -1,0 +1,3 @@
+[pins]
+A = {direction = "input"}
+Y = {direction = "output", function = "!A"}

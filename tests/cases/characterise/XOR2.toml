@@ -1,0 +1,8 @@
+[supplies]
+VDD = "primary_power"
+VSS = "primary_ground"
+
+[pins]
+A = {direction = "input"}
+B = {direction = "input"}
+Y = {direction = "output", function = "A ^ B"}

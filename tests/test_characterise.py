@@ -1,0 +1,365 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ubex import characterise
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "characterise"
+NETLIST = ROOT / "build/extracted/C2.spice"
+
+
+# CROSSINGS
+
+def test_crossings_rise_and_fall_by_hand():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    volts = [0.0, 0.2, 0.8, 1.0, 0.4]
+    assert characterise.crossings(times, volts, 0.5, 1) == pytest.approx([1.5])
+    assert characterise.crossings(times, volts, 0.5, 0) == pytest.approx([3.0 + 0.5 / 0.6])
+
+
+def test_crossings_of_a_waveform_that_never_crosses():
+    times = np.linspace(0.0, 1e-9, 11)
+    assert len(characterise.crossings(times, np.full(11, 0.4), 0.6, 1)) == 0
+    assert len(characterise.crossings(times, np.full(11, 0.4), 0.6, 0)) == 0
+    assert len(characterise.crossings(times, np.linspace(0.0, 0.5, 11), 0.6, 1)) == 0
+
+
+@pytest.mark.parametrize("times, volts", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0], [0.0]),
+    ([], []),
+    ([[0.0, 1.0]], [[0.0, 1.0]]),
+])
+def test_crossings_of_bad_arrays_fail(times, volts):
+    with pytest.raises(characterise.CharacteriseError, match="at least two points"):
+        characterise.crossings(times, volts, 0.5, 1)
+
+
+# EDGE TIMES
+
+def ramp(times, start, stop, low, high):
+    """A linear edge from low at start to high at stop, flat on either side."""
+    return np.interp(times, [start, stop], [low, high])
+
+
+TIMES = np.linspace(0.0, 4e-9, 401)
+
+
+def test_edge_times_of_a_rise():
+    volts = ramp(TIMES, 1e-9, 2e-9, 0.0, 1.2)
+    point, slew = characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.5e-9, 3e-9)
+    assert point == pytest.approx(1.5e-9, rel=1e-9)
+    assert slew == pytest.approx(0.6e-9, rel=1e-9)
+
+
+def test_edge_times_of_a_fall_on_raised_rails():
+    volts = ramp(TIMES, 1e-9, 1.25e-9, 3.3, 0.3)
+    point, slew = characterise.edge_times(TIMES, volts, (0.3, 3.3), 0, 0.5e-9, 3e-9)
+    assert point == pytest.approx(1.125e-9, rel=1e-9)
+    assert slew == pytest.approx(0.15e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("rails, edge, start_level, end_level", [
+    ((0.0, 1.2), 0, 0.0, 1.2),
+    ((0.0, 1.2), 1, 1.2, 0.0),
+])
+def test_edge_times_on_the_wrong_edge_fails(rails, edge, start_level, end_level):
+    volts = ramp(TIMES, 1e-9, 2e-9, start_level, end_level)
+    with pytest.raises(characterise.CharacteriseError, match="0 times"):
+        characterise.edge_times(TIMES, volts, rails, edge, 0.5e-9, 3e-9)
+
+
+def test_edge_times_keeps_to_its_window():
+    volts = ramp(TIMES, 1e-9, 2e-9, 0.0, 1.2) - ramp(TIMES, 3e-9, 3.2e-9, 0.0, 1.2) + ramp(TIMES, 3.5e-9, 3.6e-9, 0.0, 1.2)
+    point, slew = characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.0, 3e-9)
+    assert point == pytest.approx(1.5e-9, rel=1e-9)
+    assert slew == pytest.approx(0.6e-9, rel=1e-9)
+
+
+def test_edge_times_of_a_glitch_fails():
+    volts = ramp(TIMES, 1e-9, 1.2e-9, 0.0, 1.2) - ramp(TIMES, 1.5e-9, 1.7e-9, 0.0, 1.2) + ramp(TIMES, 2e-9, 2.2e-9, 0.0, 1.2)
+    with pytest.raises(characterise.CharacteriseError, match="crosses 50% of its swing 2 times between 0.5 and 3 ns"):
+        characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.5e-9, 3e-9)
+
+
+def test_edge_times_of_an_output_that_stays_fails():
+    volts = np.full(len(TIMES), 0.01)
+    with pytest.raises(characterise.CharacteriseError, match="0 times"):
+        characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.5e-9, 3e-9)
+
+
+def test_edge_times_of_an_edge_that_stops_short_fails():
+    volts = ramp(TIMES, 1e-9, 2e-9, 0.0, 0.84)
+    with pytest.raises(characterise.CharacteriseError, match="crosses 80% of its swing 0 times"):
+        characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.5e-9, 3e-9)
+
+
+# CHARGE
+
+# A 1 mA standing current carries a triangle of 2 mA peak over 1 to 3 ns (2 pC).
+# The next ramp starts at 10 ns, where the current is already 4 mA.
+PULSE_TIMES = np.arange(11) * 1e-9
+PULSE_AMPERES = np.array([1, 1, 3, 1, 1, 1, 1, 1, 1, 1, 4], float) * 1e-3
+
+
+def test_charge_of_a_pulse_without_the_standing_current():
+    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10e-9) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_charge_leaves_out_the_point_at_the_window_end():
+    with_end = characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10.5e-9)
+    assert abs(with_end - 2e-12) > 1e-12
+    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10e-9) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_charge_of_a_late_window():
+    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 2e-9, 10e-9) == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_charge_of_an_empty_window_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no time points"):
+        characterise.charge(PULSE_TIMES, PULSE_AMPERES, 4.5e-9, 5.5e-9)
+
+
+# SETTLING
+
+@pytest.mark.parametrize("rails", [(0.0, 1.2), (0.3, 3.3)])
+@pytest.mark.parametrize("level", [0, 1])
+def test_settled_at_the_band_edge(rails, level):
+    low, high = rails
+    band = characterise.SETTLED_SHARE * (high - low)
+    target = high if level else low
+    for side in (-1, 1):
+        assert characterise.settled(target + side * 0.99 * band, rails, level)
+        assert not characterise.settled(target + side * 1.01 * band, rails, level)
+
+
+def test_settled_on_the_wrong_rail_fails():
+    assert not characterise.settled(1.2, (0.0, 1.2), 0)
+    assert not characterise.settled(0.0, (0.0, 1.2), 1)
+
+
+# TABLES
+
+def arc(edge, state, delay, energy):
+    return {"pin": "A", "output": "Y", "edge": edge, "state": list(state), "delay": delay, "slew": delay / 2,
+            "energy": {"VDD": energy}}
+
+
+def results(order=1, leave_out=None):
+    """Job results for pin A with two side states whose delays cross over, slower one swapping at each point."""
+    found = []
+    for slew in range(len(characterise.SLEWS_NS)):
+        loads = []
+        for load in range(len(characterise.LOADS_PF)):
+            base = 1e-10 * (1 + slew + 0.1 * load)
+            first, second = (base, 0.5 * base) if (slew + load) % 2 else (0.5 * base, base)
+            arcs = [arc(1, (0, 1), first, 2 * first * 1e-4), arc(1, (0, 0), second, 2 * second * 1e-4)][::order]
+            arcs.append(arc(0, (1, 0), 3e-10, 1e-14))
+            if leave_out == (slew, load):
+                arcs = arcs[2:]
+            quiet = [{"edge": 1, "joules": {"VDD": 1e-15 * (slew + 1)}}, {"edge": 0, "joules": {"VDD": -2e-15}}]
+            if leave_out == (slew, "quiet"):
+                quiet = quiet[1:]
+            capacitance = [{"edge": 1, "switched": True, "farads": 5e-15}, {"edge": 1, "switched": False, "farads": 7e-15},
+                           {"edge": 0, "switched": True, "farads": 6e-15}]
+            loads.append({"arcs": arcs, "quiet": quiet, "capacitance": capacitance})
+        found.append({"job": f"C2/typ/A_s{slew}", "pin": "A", "slew": slew, "loads": loads})
+    return found[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_takes_the_slower_side_state(order):
+    figures = characterise.combine("C2", results(order))
+    expected = [[1e-10 * (1 + slew + 0.1 * load) for load in range(5)] for slew in range(5)]
+    rise = figures["tables"]["A>Y:1"]
+    assert np.array(rise["delay"]) == pytest.approx(np.array(expected), rel=1e-12)
+    assert np.array(rise["slew"]) == pytest.approx(np.array(expected) / 2, rel=1e-12)
+    assert np.array(rise["energy:VDD"]) == pytest.approx(np.array(expected) * 2e-4, rel=1e-12)
+    assert figures["tables"]["A>Y:0"]["delay"] == [[3e-10] * 5] * 5
+
+
+def test_combine_quiet_energy_and_capacitance():
+    figures = characterise.combine("C2", results())
+    assert figures["quiet"]["A:1:VDD"] == pytest.approx([1e-15, 2e-15, 3e-15, 4e-15, 5e-15])
+    assert figures["quiet"]["A:0:VDD"] == pytest.approx([-2e-15] * 5)
+    assert figures["capacitance"]["A"]["1"] == pytest.approx(6e-15)
+    assert figures["capacitance"]["A"]["0"] == pytest.approx(6e-15)
+
+
+def test_combine_with_a_point_no_run_measured_fails():
+    with pytest.raises(characterise.CharacteriseError, match="the delay table of A>Y:1 has points that no run measured"):
+        characterise.combine("C2", results(leave_out=(2, 4)))
+
+
+def test_combine_with_a_missing_slew_fails():
+    with pytest.raises(characterise.CharacteriseError, match="has points that no run measured"):
+        characterise.combine("C2", results()[:-1])
+
+
+def test_combine_with_a_quiet_slew_no_run_measured_fails():
+    with pytest.raises(characterise.CharacteriseError, match="quiet energy of A:1:VDD has slews that no run measured"):
+        characterise.combine("C2", results(leave_out=(3, "quiet")))
+
+
+# WRDATA FILES
+
+COLUMNS = ["v(a)", "v(y)"]
+
+
+def test_read_table():
+    table = characterise.read_table(CASES / "table_good.txt", COLUMNS)
+    assert list(table["time"]) == [0.0, 1e-11, 2e-11]
+    assert list(table["v(a)"]) == [0.0, 0.6, 1.2]
+    assert list(table["v(y)"]) == [1.2, 1.1, 0.2]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("table_wrong_header.txt", "has columns"),
+    ("table_garbled.txt", "not numbers"),
+    ("table_short_line.txt", "not numbers|empty or garbled"),
+    ("table_not_finite.txt", "empty or garbled"),
+    ("table_header_only.txt", "empty or garbled"),
+    ("table_empty.txt", "has columns"),
+    ("table_missing.txt", "ngspice wrote no"),
+])
+def test_bad_table_fails(name, message):
+    assert (CASES / name).exists() == (name != "table_missing.txt")
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_table(CASES / name, COLUMNS)
+
+
+# NETLIST
+
+def test_subckt_ports():
+    text = (CASES / "other_cell.spice").read_text()
+    assert characterise.subckt_ports(text, "INV") == ["A", "Y", "VDD", "VSS"]
+    assert characterise.subckt_ports(text, "inv") == ["A", "Y", "VDD", "VSS"]
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(characterise.CharacteriseError, match="the netlist has no .subckt C2"):
+        characterise.subckt_ports((CASES / "other_cell.spice").read_text(), "C2")
+
+
+# NGSPICE
+
+def test_run_ngspice_of_a_good_deck(tmp_path):
+    output, seconds = characterise.run_ngspice(tmp_path / "run", (CASES / "good.sp").read_text())
+    assert re.search(r"v\(b\)\s*=\s*6\.0+e-01", output)
+    assert seconds >= 0
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("name", ["unknown_model.sp", "unknown_dot.sp", "bad_expression.sp"])
+def test_run_ngspice_of_a_failing_deck_fails(tmp_path, name):
+    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
+        characterise.run_ngspice(tmp_path / "run", (CASES / name).read_text())
+
+
+def test_run_ngspice_of_a_deck_with_an_ignored_line_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
+        characterise.run_ngspice(tmp_path / "run", (CASES / "ignored_line.sp").read_text())
+
+
+def test_run_ngspice_without_ngspice_fails(tmp_path, monkeypatch):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(characterise.CharacteriseError, match="ngspice is not installed"):
+        characterise.run_ngspice(tmp_path / "run", (CASES / "good.sp").read_text())
+
+
+# CORNERS
+
+def test_corners_of_the_limits_file():
+    found = {corner.name: corner for corner in characterise.corners()}
+    assert set(found) == {"typ", "slow"}
+    typ, slow = found["typ"], found["slow"]
+    assert (typ.process, typ.vdd, typ.temp, typ.supply("VDDH")) == ("tt", 1.2, 25.0, 3.3)
+    assert (slow.process, slow.vdd, slow.temp, slow.supply("VDDH")) == ("ss", 1.08, 125.0, 3.0)
+    assert (slow.res, slow.cap) == ("wcs", "wcs")
+    assert typ.supply("VSS") == 0.0
+
+
+def test_supply_the_corner_does_not_give_fails():
+    typ = next(corner for corner in characterise.corners() if corner.name == "typ")
+    with pytest.raises(characterise.CharacteriseError, match="gives no voltage for supply VDDX"):
+        typ.supply("VDDX")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("limits_no_corner.toml", r"has no \[\[corner\]\]"),
+    ("limits_no_vdd.toml", "a corner of .* has no 'vdd'"),
+    ("limits_missing.toml", "no limits file"),
+])
+def test_bad_limits_file_fails(name, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.corners(CASES / name)
+
+
+# SECOND SIMULATION
+
+SECOND_DECK = """* C2 A to Y at 1 fF and 20 ps input slew, apart from the characteriser
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 25
+.include "{netlist}"
+xdut a b y vdd vss C2
+vvdd vdd 0 1.2
+vvss vss 0 0
+vb b 0 pwl(0 0 2n 0 2.02n 1.2 10n 1.2 10.02n 0)
+va a 0 pwl(0 0 {rise_start}n 0 {rise_stop}n 1.2 {fall_start}n 1.2 {fall_stop}n 0)
+cload y 0 1f
+.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+.control
+tran 1p 20n 0 1p
+meas tran rise_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 rise=1
+meas tran fall_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 fall=1
+meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+quit
+.endc
+.end
+"""
+
+
+def second_simulation(folder):
+    """Delays of C2 from a plain deck: B rises with A low, then A rises (Y rises), B falls, A falls (Y falls)."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+    ramp_ns = 0.02 / 0.6
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi '{kit}/osdi/psp103.osdi'\n")
+    (folder / "second.sp").write_text(SECOND_DECK.format(
+        models=kit / "models", netlist=NETLIST.resolve(), rise_start=6 - ramp_ns / 2, rise_stop=6 + ramp_ns / 2,
+        fall_start=14 - ramp_ns / 2, fall_stop=14 + ramp_ns / 2))
+    run = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = dict(re.findall(r"(?m)^(rise_delay|fall_delay|rise_slew)\s*=\s*(\S+)", run.stdout))
+    assert set(found) == {"rise_delay", "fall_delay", "rise_slew"}, run.stdout
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.mark.slow
+def test_c2_job_against_a_second_simulation(tmp_path):
+    if not NETLIST.exists():
+        pytest.fail(f"no extracted netlist {NETLIST}; run `signoff extract signoff/ubex.toml C2` first")
+    assert re.search(r"(?im)^\.subckt C2 A B Y VDD VSS\s*$", NETLIST.read_text()), f"{NETLIST} has other C2 ports than the deck"
+    typ = next(corner for corner in characterise.corners() if corner.name == "typ")
+    assert characterise.SLEWS_NS[0] == 0.02 and characterise.LOADS_PF[0] == 0.001
+
+    result = characterise.run_job(characterise.Job("C2", typ, "A", 0, NETLIST.resolve()), tmp_path / "job")
+    lightest = {arc["edge"]: arc for arc in result["loads"][0]["arcs"]}
+    assert set(lightest) == {0, 1}
+    assert lightest[1]["state"] == [0, 1]
+    assert lightest[0]["state"] == [1, 0]
+
+    second = second_simulation(tmp_path / "second")
+    assert lightest[1]["delay"] == pytest.approx(second["rise_delay"], rel=0.02)
+    assert lightest[0]["delay"] == pytest.approx(second["fall_delay"], rel=0.02)
+    assert lightest[1]["slew"] == pytest.approx(second["rise_slew"], rel=0.02)

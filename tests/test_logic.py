@@ -1,0 +1,171 @@
+from pathlib import Path
+
+import pytest
+
+from ubex import logic
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "characterise"
+
+
+def c2():
+    return logic.load(ROOT / "cells/C2/C2.toml", "C2")
+
+
+def case(name):
+    return logic.load(CASES / f"{name}.toml", name)
+
+
+# EXPRESSIONS
+
+@pytest.mark.parametrize("text, levels, expected", [
+    ("!A", {"A": 0}, 1),
+    ("!A", {"A": 1}, 0),
+    ("A & B", {"A": 1, "B": 1}, 1),
+    ("A & B", {"A": 1, "B": 0}, 0),
+    ("A | B", {"A": 0, "B": 0}, 0),
+    ("A | B", {"A": 0, "B": 1}, 1),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("A ^ B", {"A": 0, "B": 1}, 1),
+    ("A * B + C", {"A": 0, "B": 1, "C": 1}, 1),
+    ("!(A & B) | C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("!A & B | C", {"A": 0, "B": 1, "C": 0}, 1),
+    ("A & (B | C)", {"A": 1, "B": 0, "C": 0}, 0),
+    ("A | B & C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A ^ B & C", {"A": 1, "B": 1, "C": 0}, 1),
+    ("A & 1", {"A": 1}, 1),
+    ("A | 0", {"A": 0}, 0),
+])
+def test_known_levels(text, levels, expected):
+    assert logic.evaluate(logic.parse(text), levels) == expected
+
+
+@pytest.mark.parametrize("text, levels, expected", [
+    ("!A", {"A": None}, None),
+    ("A & B", {"A": 0, "B": None}, 0),
+    ("A & B", {"A": None, "B": 0}, 0),
+    ("A & B", {"A": 1, "B": None}, None),
+    ("A | B", {"A": 1, "B": None}, 1),
+    ("A | B", {"A": None, "B": 1}, 1),
+    ("A | B", {"A": 0, "B": None}, None),
+    ("A ^ B", {"A": 1, "B": None}, None),
+    ("!(A & B)", {"A": 0, "B": None}, 1),
+    ("(A | B) & C", {"A": None, "B": 1, "C": 1}, 1),
+])
+def test_unknown_levels(text, levels, expected):
+    assert logic.evaluate(logic.parse(text), levels) == expected
+
+
+def test_parse_tree_and_names():
+    tree = logic.parse("!(A & B) | C ^ D")
+    assert tree == ("or", ("not", ("and", ("name", "A"), ("name", "B"))), ("xor", ("name", "C"), ("name", "D")))
+    assert logic.names(tree) == {"A", "B", "C", "D"}
+
+
+@pytest.mark.parametrize("text", ["", "A &", "A B", "A & $B", "A)", "(A & B))"])
+def test_unreadable_expression_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.parse(text)
+
+
+@pytest.mark.parametrize("text", ["(A & B", "!(A | (B & C)"])
+def test_unclosed_parenthesis_fails(text):
+    with pytest.raises(logic.LogicError, match="unbalanced parentheses"):
+        logic.parse(text)
+
+
+def test_unknown_name_in_evaluation_fails():
+    with pytest.raises(logic.LogicError, match="C is not a pin or node"):
+        logic.evaluate(logic.parse("A & C"), {"A": 1})
+
+
+# C2
+
+def test_c2_reachable_states():
+    states = logic.reachable(c2())
+    assert set(states) == {
+        logic.State((0, 0), (0,)), logic.State((1, 0), (0,)), logic.State((0, 1), (0,)),
+        logic.State((1, 1), (1,)), logic.State((0, 1), (1,)), logic.State((1, 0), (1,)),
+    }
+    assert len(states) == 6
+
+
+def test_c2_arcs():
+    assert logic.arcs(c2()) == {("A", "Y"): "positive_unate", ("B", "Y"): "positive_unate"}
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_c2_plan_visits_each_change_once(pin):
+    cell = c2()
+    initial, events = logic.plan(cell, pin)
+    switching = {(change.before, change.edge) for change in logic.changes(cell) if change.pin == pin and change.switched}
+    assert len(switching) == 2
+
+    # replay the plan
+    state, measured = initial, []
+    for moved, level, change in events:
+        if change is not None:
+            assert moved == pin
+            assert change.before == state
+        state = logic.flip(cell, state, moved)
+        assert state.vector[cell.inputs.index(moved)] == level
+        if change is not None:
+            measured.append(change)
+
+    assert sorted((change.before, change.edge) for change in measured if change.switched) == sorted(switching)
+    quiet = [change.edge for change in measured if not change.switched]
+    assert sorted(quiet) == [0, 1]
+    assert initial == logic.start(cell)
+
+
+# OTHER CELLS
+
+@pytest.mark.parametrize("name, expected", [
+    ("INV", {("A", "Y"): "negative_unate"}),
+    ("NAND2", {("A", "Y"): "negative_unate", ("B", "Y"): "negative_unate"}),
+    ("XOR2", {("A", "Y"): "non_unate", ("B", "Y"): "non_unate"}),
+])
+def test_combinational_arcs(name, expected):
+    assert logic.arcs(case(name)) == expected
+
+
+def test_nand2_states_and_outputs():
+    cell = case("NAND2")
+    states = logic.reachable(cell)
+    assert {state.vector for state in states} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert logic.outputs(cell, logic.State((1, 1), ())) == {"Y": 0}
+    assert logic.outputs(cell, logic.State((0, 1), ())) == {"Y": 1}
+
+
+# BAD DESCRIPTIONS
+
+@pytest.mark.parametrize("name, message", [
+    ("GARBLED_ROW", "cannot read the statetable row 'H H : H'"),
+    ("BAD_LEVEL", "'X' in row 'H X : - : H' is not H, L or -"),
+    ("UNKNOWN_PIN", r"the function of Y names \['C'\]"),
+    ("NO_SUPPLIES", r"no \[supplies\] table"),
+])
+def test_bad_description_fails(name, message):
+    with pytest.raises(logic.LogicError, match=message):
+        case(name)
+
+
+@pytest.mark.parametrize("name", ["TOGGLE", "HOLD"])
+def test_state_without_reset_fails(name):
+    cell = case(name)
+    with pytest.raises(logic.LogicError, match="no input vector sets its state from power-up"):
+        logic.reachable(cell)
+    with pytest.raises(logic.LogicError, match="no input vector sets its state from power-up"):
+        logic.plan(cell, cell.inputs[0])
+
+
+def test_missing_description_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="no description file"):
+        logic.load(tmp_path / "NONE.toml", "NONE")
+
+
+def test_unreadable_description_fails(tmp_path):
+    path = tmp_path / "BROKEN.toml"
+    path.write_text("[supplies\nVDD = primary_power\n")
+    with pytest.raises(logic.LogicError, match="not readable TOML"):
+        logic.load(path, "BROKEN")
