@@ -39,6 +39,11 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 MOST_STEP_PS = 50
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# ngspice goes on past these, so a run that shows one is void
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|is not a valid .* line, ignored"
+                    r"|unable to open|undefined parameter|too (few|many) parameters for subcircuit|no such command|unknown (model|subckt)"
+                    r"|could not find a valid modelname")
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -248,7 +253,7 @@ def run_ngspice(folder, text):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "run.log").write_text(output)
-    if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", output):
+    if process.returncode != 0 or re.search(FAILED, output):
         tail = "\n".join(output.strip().splitlines()[-5:])
         raise CharacteriseError(f"ngspice failed in {folder}:\n{tail}")
     return output, usage.ru_utime + usage.ru_stime

@@ -123,6 +123,17 @@ def logic_cell(cell, area, figures):
     if figures.get("slews_ns") != list(characterise.SLEWS_NS) or figures.get("loads_pf") != list(characterise.LOADS_PF):
         raise LibertyError(f"{name}: the characterisation was made on another grid; characterise again")
     supplies = [supply for supply, pg_type in cell.supplies.items() if pg_type == "primary_power"]
+    if not leakage:
+        raise LibertyError(f"{name}: the characterisation holds no leakage state")
+    for when, watts in leakage.items():
+        if set(watts) != set(supplies):
+            raise LibertyError(f"{name}: the leakage of {when} is given for {sorted(watts)}, not for {supplies}")
+    expected = {f"{change.pin}>{output}:{level}" for change in logic.changes(cell) for output, level in change.switched}
+    if missing := sorted(expected - set(tables)):
+        raise LibertyError(f"{name}: the function switches {', '.join(missing)}, and the characterisation has no table for it")
+    for key, entry in tables.items():
+        if lost := sorted({"delay", "slew", *(f"energy:{supply}" for supply in supplies)} - set(entry)):
+            raise LibertyError(f"{name}: the tables of {key} lack {', '.join(lost)}")
     totals = [sum(watts.values()) for watts in leakage.values()]
     lines = [f"  cell ({name}) {{", f"    area : {number(area)};", f"    cell_leakage_power : {number(1e12 * sum(totals) / len(totals))};"]
     if cell.dont_use:

@@ -37,8 +37,9 @@ def parse(text):
 
     def take():
         nonlocal position
+        found = peek()
         position += 1
-        return tokens[position - 1]
+        return found
 
     def either():
         left = exclusive()
