@@ -1,0 +1,87 @@
+Characterisation
+================
+
+Every cell with logic is characterised in ngspice on the netlist that ``signoff extract`` writes from its layout, so that the Liberty describes the same circuit that ``signoff run`` simulates again. ``ubex/characterise.py`` runs the simulations, ``ubex/liberty.py`` writes one library a corner into ``build/lib``, and ``ubex/verilog.py`` writes each cell's Verilog model with a specify block from the typical library. ``make views`` runs all three, and ``make update-views`` copies the results into ``views/`` for a commit.
+
+Conditions
+----------
+
+The corners are those of the specification's limits file. Each run loads the kit's model sections for the corner's process (``mos_tt`` or ``mos_ss`` for both the sg13_lv and sg13_hv devices) and its resistor and capacitor sections, at the corner's temperature and supplies. A supply other than VDD and VSS takes its voltage from the corner's parameters, so VDDH is 3.3 V at typ and 3.0 V at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input slew (index_1)
+     - 0.02, 0.08, 0.25, 0.6, 1.5 ns
+   * - Output load (index_2)
+     - 0.001, 0.006, 0.02, 0.06, 0.15 pF
+   * - Input waveform
+     - a straight ramp from rail to rail, lasting the slew divided by 0.6
+   * - Delay
+     - input at 50 % to output at 50 % of their own rails
+   * - Transition
+     - output from 20 % to 80 % of its swing, with no derating
+   * - max_capacitance, max_transition
+     - the last load and the last slew of the grid
+
+The inputs are ideal sources, so the tables hold no driver's own output resistance. This is the same waveform that ``signoff run`` uses when it simulates an arc again.
+
+Stimulus
+--------
+
+The logical view of each cell (``cells/NAME/NAME.toml``) gives its pins, supplies, functions and statetable. ``ubex/logic.py`` walks the statetable from the first input vector that sets the state without history, finds every reachable state, and lists each input change that switches an output. For each input pin, one transient visits every such change once, plus one change of the pin that switches nothing in each direction. The other inputs move between them with 20 ps edges. A transient is run for each of the five loads, and an ngspice run holds the five transients of one pin at one slew.
+
+Where an arc has several side states, the slowest delay and transition at each grid point go into the table. Every event waits until each output has settled to within 2 % of its rail before the next one, and the run fails if one has not, or if an output crosses a threshold more than once in its window.
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Pin capacitance
+     - charge delivered by the input's source over its edge, over the swing, at the fastest slew and lightest load; rise_capacitance and fall_capacitance average the edges that switch the output and those that don't
+   * - Internal energy of an output
+     - energy delivered by each power supply from the start of the input ramp to the next event, less the supply's standing current, and on a rise less the load's C·V² from the output's own supply; one internal_power group a power supply (related_pg_pin)
+   * - Internal energy of an input
+     - the same for the changes of the pin that switch no output, at the lightest load, by input slew only
+   * - Leakage
+     - power from every source in each reachable state, with an input's share booked to its own supply; one leakage_power group a state and supply, and cell_leakage_power as their mean
+
+Leakage takes two runs a corner. A transient walks one copy of the cell into each state, and its node voltages then start an operating point of all the copies, so that a state held by feedback is kept.
+
+An input's energy on a rising edge is negative. The input's edge couples charge back into VDD, and the following falling edge draws it out again, so only the sum of the two is the energy of a cycle.
+
+Runs and cost
+-------------
+
+Each ngspice run has one thread and its own folder under ``build/char/runs``, and a pool with one worker a core (the cores that the process may use) shares them. There is no random draw and no time limit. The characteriser prints its run count, transients and core-seconds, and writes them to ``build/char/run.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - ngspice runs
+     - Transients
+     - CPU
+   * - C2 at typ and slow (TAP has no logic)
+     - 24
+     - 100
+     - RUN_CORE_SECONDS core-seconds
+
+The figures are from the run RUN_NAME. The plan gives the cell characterisation of the whole library about 1,500 short transients. ``tests/test_budget.py`` projects C2's count a pin onto the input pins of every planned cell and holds the total under that figure as a count.
+
+Checks
+------
+
+``signoff run`` simulates the tables again (check arcs), and compares pin capacitance, leakage and the energy of a rise and a fall within its own bounds. It also reads the libraries in OpenSTA and Yosys (check liberty), runs each cell's Verilog model against its transistors (check logic), and holds the committed views equal to the rebuilt ones (check rebuilt). Our own tests cover the measurement code and one figure of each kind outside the tool:
+
+- ``tests/test_characterise.py`` checks the threshold crossing, transition, charge and table building on synthetic waveforms, and compares one delay with a separate ngspice deck that measures it with ``.meas``.
+- ``tests/test_c2_capacitance.py`` holds C2's input capacitance in the typical library against a hand calculation from the device sizes, the kit's oxide and overlap data and the extracted wiring (``ubex/handcalc.py``).
+- ``tests/test_liberty.py`` and ``tests/test_verilog.py`` check the writers, including scaling and missing or garbled inputs.
+
+TAP has no logic. Its bench (``benches/tap.sp``) measures the DC current and the capacitance between VDD and VSS of its extracted netlist, and the project's row tap_leakage holds the current to at most 1 pA. Magic's extraction of TAP holds no well junction, so the current is that of any path the layout draws between the rails, and reads zero for the drawn cell.

@@ -7,9 +7,20 @@ UBEX is a cell library and a clockless crossing macro on IHP SG13G2. It carries 
 | Command | Does |
 |---|---|
 | `make` | sets up the Python environment, rebuilds every listed cell and view from source, and runs `signoff run signoff/ubex.toml` |
-| `make test` | sets up, runs pytest on the project's own code, then the same build and `signoff run` |
+| `make test` | sets up, rebuilds every cell and view, runs pytest on the project's own code, then `signoff run` |
 
-`make cells`, `make views` and `make signoff` run one stage. `make update-views` copies the rebuilt LEF into views/ for a commit. `make strawman` redraws the template strawman and runs the kit's DRC on it.
+`make cells`, `make views` and `make signoff` run one stage. `make views` writes the LEF by Magic, extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice, and writes one Liberty file a corner and a Verilog model a cell (doc/characterisation.rst). `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/ for a commit, and `make datasheets` writes the cell datasheets in doc/datasheets/. `make strawman` redraws the template strawman and runs the kit's DRC on it.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| Schematic | cells/NAME/NAME.cdl | written by hand |
+| Logical view | cells/NAME/NAME.toml | written by hand; pins, supplies, functions, statetable |
+| Functional model | cells/NAME/NAME.v | written by hand |
+| LEF | views/lef/ | ubex/views.py with Magic, from the GDS |
+| Liberty, typ and slow | views/lib/ | ubex/characterise.py and ubex/liberty.py, from the extracted netlist |
+| Verilog with specify | views/verilog/ | ubex/verilog.py, delays from the typical Liberty |
 
 ## Sign-off
 
@@ -22,7 +33,9 @@ The project's sign-off is the `signoff` command installed on the machine (`signo
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | rules, device PCells, models, Magic set-up |
 | KLayout 0.30 and its Python module | layouts and the kit's DRC |
 | Magic 8.3 | LEF abstracts |
-| Netgen, ngspice | used by `signoff` for LVS and simulation |
+| Netgen | used by `signoff` for LVS |
+| ngspice | characterisation, and simulation in `signoff` |
+| Icarus Verilog, OpenSTA | tests of the Verilog models and the Liberty |
 | lclayout 0.0.18 | transistor placement and routing of single-supply cells |
 | `signoff` | the sign-off |
 | Python 3.11, GNU Make | the build; `make` installs the pinned packages of requirements.txt into .venv |
