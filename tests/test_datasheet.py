@@ -1,0 +1,266 @@
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from ubex import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+SIZES_NM = {"C2": (4800, 10080), "TAP": (960, 10080)}
+
+
+def write_layouts(folder, sizes=SIZES_NM):
+    for name, (width, height) in sizes.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(name)
+        top.shapes(layout.layer(189, 0)).insert(db.Box(0, 0, width, height))
+        layout.write(str(folder / f"{name}.gds"))
+    return folder
+
+
+def gather(folder, names=("C2", "TAP"), **changes):
+    paths = dict(lib_dir=CASES / "lib", char=CASES, gds_dir=folder, cells_dir=CASES / "cells",
+                 site_lef=CASES / "site.lef", spec_values=CASES / "values.csv", pending=CASES / "pending",
+                 config=CASES / "config.toml", limits=CASES / "limits.toml", kit_dir=CASES / "kit")
+    paths.update(changes)
+    if "gds_dir" not in changes:
+        write_layouts(folder)
+    return datasheet.gather(list(names), **paths)
+
+
+@pytest.fixture(scope="module")
+def inputs(tmp_path_factory):
+    return gather(tmp_path_factory.mktemp("layouts"))
+
+
+# INTERPOLATION
+
+def test_bilinear_weights_follow_each_axis():
+    slews, loads = np.array([0.02, 0.08]), np.array([0.001, 0.006])
+    values = np.array([[0.10, 0.12], [0.13, 0.16]])
+    # a quarter along the slews and three quarters along the loads, then the reverse
+    assert datasheet.bilinear(slews, loads, values, 0.035, 0.00475) == pytest.approx(0.124375)
+    assert datasheet.bilinear(slews, loads, values, 0.065, 0.00225) == pytest.approx(0.129375)
+
+
+@pytest.mark.parametrize("slew, load", [(0.25 * 1.0001, 0.006), (0.08, 0.0009999), (0.0199, 0.006)])
+def test_point_just_outside_the_table_fails(inputs, slew, load):
+    library = inputs.libraries["typ"]
+    with pytest.raises(datasheet.DatasheetError, match="outside the"):
+        datasheet.arc_figures(library, library.cell("C2"), "C2", "A", "Y", slew, load)
+
+
+def test_table_corners_are_read_exactly(inputs):
+    library = inputs.libraries["typ"]
+    figures = datasheet.arc_figures(library, library.cell("C2"), "C2", "A", "Y", 0.25, 0.02)
+    assert figures["rise"] == pytest.approx((330.0, 130.0))
+    assert figures["fall"] == pytest.approx((400.0, 120.0))
+
+
+def test_our_table_between_points_rise_and_fall(inputs):
+    library = inputs.libraries["typ"]
+    figures = datasheet.arc_figures(library, library.cell("C2"), "C2", "A", "Y", 0.065, 0.00225)
+    assert figures["rise"][0] == pytest.approx(129.375)
+    assert figures["fall"][0] == pytest.approx(149.375)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_kit_table_with_load_first_or_other_units(inputs, corner):
+    # typ lists loads first in ns and pF, slow lists slews first in ps and fF; both hold the same table
+    kit = inputs.kit[corner]
+    figures = [datasheet.arc_figures(kit, kit.cell("sg13g2_inv_1"), "sg13g2_inv_1", "A", "Y", 0.08, load) for load in (0.006, 0.02)]
+    assert figures[0]["rise"][0] == pytest.approx(73.75)
+    assert figures[1]["rise"][0] == pytest.approx(98.25)
+    capacitance = datasheet.capacitance_ff(kit, kit.cell("sg13g2_inv_1"), "sg13g2_inv_1", "A")
+    assert capacitance == pytest.approx(2.9)
+
+
+def test_kit_arc_without_condition_is_taken(inputs):
+    kit = inputs.kit["typ"]
+    figures = datasheet.arc_figures(kit, kit.cell("sg13g2_a21o_1"), "sg13g2_a21o_1", "A1", "X", 0.02, 0.001)
+    assert figures["rise"][0] == pytest.approx(70.0)
+
+
+def test_kit_units_that_differ_are_named(inputs):
+    assert datasheet.differences(inputs.libraries["typ"], inputs.kit["typ"]) == []
+    notes = datasheet.differences(inputs.libraries["slow"], inputs.kit["slow"])
+    assert notes == ["sg13g2_stdcell_slow_1p08V_125C gives time in ps where ours uses ns, and its figures were converted.",
+                     "sg13g2_stdcell_slow_1p08V_125C gives capacitance in fF where ours uses pF, and its figures were converted."]
+
+
+# LEAKAGE
+
+@pytest.mark.parametrize("cell", ["LEAST_FIRST", "LEAST_LAST"])
+def test_leakage_least_and_greatest_in_both_orders(cell):
+    library = datasheet.read_library(CASES / "leakage.lib")
+    mean, least, greatest = datasheet.leakage(library, library.cell(cell), cell)
+    assert mean == pytest.approx(20.0)
+    assert least[0] == "!A" and least[1] == pytest.approx(10.0)
+    assert greatest[0] == "A&B" and greatest[1] == pytest.approx(30.0)
+
+
+def test_leakage_of_one_state_adds_its_supplies():
+    library = datasheet.read_library(CASES / "leakage.lib")
+    mean, least, greatest = datasheet.leakage(library, library.cell("TWO_SUPPLIES"), "TWO_SUPPLIES")
+    assert greatest == ("A", pytest.approx(12.0)) and least == ("!A", pytest.approx(10.0))
+    assert mean == pytest.approx(11.0)
+
+
+# SCHEMATIC AND FUNCTION
+
+def test_transistors_counted_with_their_multiplier():
+    found = datasheet.devices(CASES / "cells/C2/C2.cdl", "C2")
+    assert sum(device.count for device in found) == 8
+    assert datasheet.output_stage_um(found, "Y") == pytest.approx([0.84, 1.28])
+
+
+def test_function_sentence_of_the_statetable():
+    rows = [[["L", "L"], ["-"], ["L"]], [["H", "H"], ["-"], ["H"]], [["L", "H"], ["-"], ["N"]]]
+    assert datasheet.function_sentence("Y", ["A", "B"], rows) == (
+        "Y goes high when A and B are both high, goes low when A and B are both low "
+        "and holds its value when A is low and B is high.")
+
+
+# WHOLE DATASHEETS
+
+def test_c2_datasheet_figures(inputs):
+    page = datasheet.datasheet("C2", inputs)
+    first = page.splitlines()[0]
+    assert first.startswith(".. Generated by ubex/datasheet.py from ")
+    for name in ("lib/ubex_typ.lib", "lib/ubex_slow.lib", "C2.gds", "cells/C2/C2.cdl", "run.json", "values.csv",
+                 "sg13g2_stdcell_slow_1p08V_125C.lib", "sg13g2_stdcell.cdl"):
+        assert name in first
+    assert "commit abc1234 on 2026-01-02, which made 12 ngspice runs with 40 transients in 31.5 core-seconds" in page
+    assert "``signoff extract``" in page
+    # A to Y rise at 80 ps and 6 fF, typ then slow
+    assert "     - 160.0\n     - 60.0\n     - 240.0\n     - 90.0\n" in page
+    # B to Y fall at 80 ps and 20 fF: B is 5 % faster than A
+    assert "     - 247.0\n     - 90.0\n     - 370.5\n     - 135.0\n" in page
+    assert "     - 20.0\n     - 12.5\n     - ``A&!B&Y``\n     - 30.0\n     - ``A&B&Y``" in page
+    assert "     - 67.5\n     - 45.0\n     - ``!A&B&!Y``\n     - 90.0\n     - ``!A&!B&!Y``" in page
+    assert "   * - 4.80\n     - 10.08\n     - 48.38\n     - 10 of 0.48 um\n     - 8 (4 NMOS, 4 PMOS)" in page
+    assert "sg13g2_stdcell_slow_1p08V_125C gives time in ps where ours uses ns" in page
+
+
+def test_tap_datasheet_prints_its_bench_rows(inputs):
+    page = datasheet.datasheet("TAP", inputs)
+    assert "sg13g2" not in page.splitlines()[0]
+    assert "bench tap (benches/tap.sp)" in page
+    assert "   * - tap_leakage\n     - slow\n     - 0.75\n     - at most 1\n     - pA" in page
+    assert "tap_rail_cap\n     - typ\n     - 0.31\n     - none (stretch)" in page
+    assert "mutex" not in page
+
+
+def test_tap_without_values_prints_none(tmp_path):
+    page = datasheet.datasheet("TAP", gather(tmp_path, names=["TAP"], spec_values=CASES / "values_empty.csv"))
+    assert "hold none of them yet, so none are printed" in page
+    assert "pA" not in page
+
+
+def test_tap_without_rows_names_its_open_item(tmp_path):
+    page = datasheet.datasheet("TAP", gather(tmp_path, names=["TAP"], config=CASES / "config_no_tap.toml",
+                                             spec_values=CASES / "values_empty.csv"))
+    assert "gives no electrical figures" in page
+    assert "(bench:TAP), whose reason reads: its own bench comes with the characterisation issue." in page
+
+
+def test_command_line_writes_every_page(tmp_path):
+    layouts = write_layouts(tmp_path)
+    out = tmp_path / "out"
+    status = datasheet.main(["C2", "TAP", "--lib-dir", str(CASES / "lib"), "--char", str(CASES), "--out", str(out),
+                             "--gds-dir", str(layouts), "--cells-dir", str(CASES / "cells"), "--site-lef", str(CASES / "site.lef"),
+                             "--spec-values", str(CASES / "values.csv"), "--pending", str(CASES / "pending"),
+                             "--config", str(CASES / "config.toml"), "--limits", str(CASES / "limits.toml"),
+                             "--kit-dir", str(CASES / "kit")])
+    assert status == 0
+    assert sorted(path.name for path in out.iterdir()) == ["C2.rst", "TAP.rst", "index.rst"]
+
+
+# FAILURES
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("no_cell.lib", "C2", "has no cell C2"),
+    ("no_arc.lib", "C2", "has no timing group from B to Y"),
+    ("no_leakage.lib", "C2", "has no leakage_power group"),
+])
+def test_missing_group_fails(inputs, case, cell, message):
+    broken = datasheet.Inputs(**{**inputs.__dict__, "libraries": {**inputs.libraries,
+                                                                   "typ": datasheet.read_library(CASES / case)}})
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.datasheet(cell, broken)
+
+
+def test_leakage_without_value_fails():
+    library = datasheet.read_library(CASES / "leakage.lib")
+    with pytest.raises(datasheet.DatasheetError, match="has no value"):
+        datasheet.leakage(library, library.cell("NO_VALUE"), "NO_VALUE")
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(datasheet.DatasheetError, match="garbled.lib is not readable Liberty"):
+        datasheet.read_library(CASES / "garbled.lib")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no Liberty file .*ubex_typ.lib"):
+        gather(tmp_path, lib_dir=tmp_path)
+
+
+def test_missing_kit_cell_fails(inputs):
+    broken = datasheet.Inputs(**{**inputs.__dict__, "kit": {**inputs.kit, "slow": inputs.libraries["slow"]}})
+    with pytest.raises(datasheet.DatasheetError, match="has no cell sg13g2_inv_1"):
+        datasheet.datasheet("C2", broken)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.json", "no run record"),
+    ("run_garbled.json", "is garbled"),
+    ("run_no_commit.json", "has no commit"),
+])
+def test_bad_run_record_fails(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_run(CASES / case)
+
+
+def test_missing_run_record_stops_the_command(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no run record"):
+        gather(tmp_path, char=tmp_path)
+    assert datasheet.main(["TAP", "--char", str(tmp_path), "--lib-dir", str(CASES / "lib"),
+                           "--limits", str(CASES / "limits.toml"), "--out", str(tmp_path / "out")]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.csv", "no specification values"),
+    ("values_wrong_header.csv", "does not start with the header"),
+    ("values_short_row.csv", "line 2 has 3 fields"),
+])
+def test_bad_specification_values_fail(tmp_path, case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        gather(tmp_path, spec_values=CASES / case)
+
+
+def test_layout_that_disagrees_with_the_liberty_fails(tmp_path):
+    layouts = write_layouts(tmp_path, {"C2": (5280, 10080), "TAP": (960, 10080)})
+    with pytest.raises(datasheet.DatasheetError, match="but its layout measures 53.2224 um2"):
+        datasheet.datasheet("C2", gather(tmp_path, gds_dir=layouts))
+
+
+def test_missing_layout_fails(tmp_path):
+    inputs = gather(tmp_path)
+    shutil.rmtree(tmp_path)
+    tmp_path.mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="no layout .*TAP.gds"):
+        datasheet.datasheet("TAP", inputs)
+
+
+def test_corner_that_the_liberty_was_not_made_at_fails(tmp_path):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    shutil.copy(CASES / "lib/ubex_slow.lib", folder / "ubex_typ.lib")
+    shutil.copy(CASES / "lib/ubex_slow.lib", folder / "ubex_slow.lib")
+    with pytest.raises(datasheet.DatasheetError, match="made at 1.08 V and 125 C, but corner typ"):
+        gather(tmp_path, lib_dir=folder)

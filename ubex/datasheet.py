@@ -1,0 +1,910 @@
+"""One-page datasheets of the library's cells from the Liberty of each corner, the layout, the schematic and the run record."""
+
+import argparse
+import csv
+import dataclasses
+import json
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+from liberty.types import EscapedString
+
+from ubex import characterise, views
+from ubex.liberty import LIBRARY
+
+ROOT = characterise.ROOT
+
+# STATED POINTS
+SLEW_NS = 0.08
+LOADS_PF = (0.006, 0.02)
+ENERGY_LOAD_PF = 0.006
+
+# KIT CELLS SET BESIDE OURS
+KIT_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT_LIBRARY = "sg13g2_stdcell"
+NEIGHBOURS = {"C2": (("sg13g2_inv_1", "A", "Y"), ("sg13g2_inv_2", "A", "Y"), ("sg13g2_a21o_1", "A1", "X"))}
+
+TITLES = {"C2": "Muller C-element", "TAP": "well and substrate tie"}
+TIES = {"TAP": "TAP ties the NWell of the VDD band to VDD and the substrate to VSS."}
+
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+AXES = {"input_net_transition": "slew", "input_transition_time": "slew", "total_output_net_capacitance": "load"}
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def shown(path):
+    """A path as the datasheet prints it: from the project's root, or from $PDK_ROOT."""
+    path = Path(path).resolve()
+    bases = [(ROOT, "")] + ([(Path(os.environ["PDK_ROOT"]).resolve(), "$PDK_ROOT/")] if os.environ.get("PDK_ROOT") else [])
+    for base, label in bases:
+        if path.is_relative_to(base):
+            return label + str(path.relative_to(base))
+    return str(path)
+
+
+# LIBERTY
+
+@dataclasses.dataclass
+class Library:
+    path: Path
+    group: object
+    time: float                      # seconds per time unit
+    capacitance: float               # farads per capacitance unit
+    power: float                     # watts per leakage power unit
+    voltage: float                   # volts per voltage unit
+
+    @property
+    def energy(self):
+        return self.voltage * self.capacitance
+
+    def attribute(self, key):
+        value = self.group.get(key)
+        if value is None:
+            raise DatasheetError(f"{shown(self.path)} has no {key}")
+        return value
+
+    def cell(self, name):
+        found = self.group.get_groups("cell", name)
+        if len(found) != 1:
+            raise DatasheetError(f"{shown(self.path)} has {len(found) or 'no'} cell {name}")
+        return found[0]
+
+
+def unit_scale(value, base, path, key):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]*)" + base.lower() + r"\s*", text(value).lower())
+    if not match or match.group(2) not in PREFIXES:
+        raise DatasheetError(f"{shown(path)}: cannot read {key} {text(value)!r}")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def read_library(path):
+    path = Path(path)
+    try:
+        source = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"no Liberty file {shown(path)}") from None
+    try:
+        group = parse_liberty(source)
+    except (ParserError, ValueError, AssertionError) as error:
+        raise DatasheetError(f"{shown(path)} is not readable Liberty ({error})") from None
+    if group.group_name != "library":
+        raise DatasheetError(f"{shown(path)} does not hold a library group")
+    library = Library(path, group, 0, 0, 0, 0)
+    load_unit = library.attribute("capacitive_load_unit")
+    if not isinstance(load_unit, list) or len(load_unit) != 2:
+        raise DatasheetError(f"{shown(path)}: cannot read capacitive_load_unit {load_unit!r}")
+    library.time = unit_scale(library.attribute("time_unit"), "s", path, "time_unit")
+    library.capacitance = float(load_unit[0]) * unit_scale(f"1{text(load_unit[1])}", "f", path, "capacitive_load_unit")
+    library.power = unit_scale(library.attribute("leakage_power_unit"), "w", path, "leakage_power_unit")
+    library.voltage = unit_scale(library.attribute("voltage_unit"), "v", path, "voltage_unit")
+    return library
+
+
+def check_corner(library, corner):
+    voltage = float(library.attribute("nom_voltage")) * library.voltage
+    temperature = float(library.attribute("nom_temperature"))
+    if abs(voltage - corner.vdd) > 1e-6 or abs(temperature - corner.temp) > 1e-6:
+        raise DatasheetError(f"{shown(library.path)} is made at {voltage:g} V and {temperature:g} C, "
+                             f"but corner {corner.name} is {corner.vdd:g} V and {corner.temp:g} C")
+
+
+def unit_name(scale, base):
+    prefixes = [prefix for prefix, value in PREFIXES.items() if np.isclose(value, scale, rtol=1e-9, atol=0)]
+    return f"{prefixes[0]}{base}" if prefixes else f"units of {scale:g} {base}"
+
+
+def differences(ours, theirs):
+    """Sentences naming where the kit's library measures or counts differently from ours."""
+    found = []
+    name = text(theirs.group.args[0]) if theirs.group.args else shown(theirs.path)
+    for key in THRESHOLDS:
+        mine, other = float(ours.attribute(key)), float(theirs.attribute(key))
+        if mine != other:
+            found.append(f"{name} sets {key} to {other:g} % where ours sets {mine:g} %.")
+    for key, base, word in (("time", "s", "time"), ("capacitance", "F", "capacitance"), ("power", "W", "leakage"),
+                            ("voltage", "V", "voltage")):
+        if not np.isclose(getattr(ours, key), getattr(theirs, key), rtol=1e-9, atol=0):
+            found.append(f"{name} gives {word} in {unit_name(getattr(theirs, key), base)} where ours uses "
+                         f"{unit_name(getattr(ours, key), base)}, and its figures were converted.")
+    return found
+
+
+def pin(cell_group, name, library, cell_name):
+    found = cell_group.get_groups("pin", name)
+    if len(found) != 1:
+        raise DatasheetError(f"{cell_name} in {shown(library.path)} has {len(found) or 'no'} pin {name}")
+    return found[0]
+
+
+def pins_of(cell_group, direction):
+    return [text(group.args[0]) for group in cell_group.get_groups("pin") if text(group.get("direction", "")) == direction]
+
+
+# TABLES
+
+def segment(points, at, what):
+    if len(points) < 2 or np.any(np.diff(points) <= 0):
+        raise DatasheetError(f"the {what} index {list(points)} is not rising")
+    tolerance = 1e-9 * (points[-1] - points[0])
+    if at < points[0] - tolerance or at > points[-1] + tolerance:
+        raise DatasheetError(f"{at:g} lies outside the {what} index {points[0]:g} to {points[-1]:g}")
+    return int(min(max(np.searchsorted(points, at, side="right") - 1, 0), len(points) - 2))
+
+
+def bilinear(slews, loads, values, slew, load):
+    """Value at (slew, load) from a table whose rows follow slews and columns follow loads."""
+    row, column = segment(slews, slew, "slew"), segment(loads, load, "load")
+    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    along = (load - loads[column]) / (loads[column + 1] - loads[column])
+    corners = values[row:row + 2, column:column + 2]
+    return float((1 - across) * (1 - along) * corners[0, 0] + across * (1 - along) * corners[1, 0]
+                 + (1 - across) * along * corners[0, 1] + across * along * corners[1, 1])
+
+
+@dataclasses.dataclass
+class Table:
+    slews_ns: np.ndarray
+    loads_pf: np.ndarray
+    values: np.ndarray               # in the library's units, rows along slews_ns
+
+    def at(self, slew_ns, load_pf):
+        return bilinear(self.slews_ns, self.loads_pf, self.values, slew_ns, load_pf)
+
+    def brackets(self, slew_ns, load_pf):
+        row, column = segment(self.slews_ns, slew_ns, "slew"), segment(self.loads_pf, load_pf, "load")
+        return self.slews_ns[row:row + 2], self.loads_pf[column:column + 2]
+
+
+def table(library, group, where):
+    name = text(group.args[0]) if group.args else ""
+    templates = library.group.get_groups("lu_table_template", name) + library.group.get_groups("power_lut_template", name)
+    if len(templates) != 1:
+        raise DatasheetError(f"{where} in {shown(library.path)} uses template {name!r}, which the library does not define once")
+    template = templates[0]
+    axes = [AXES.get(text(template.get(f"variable_{index}", ""))) for index in (1, 2)]
+    if sorted(axes, key=str) != ["load", "slew"]:
+        raise DatasheetError(f"template {name} in {shown(library.path)} is not a table of input slew and output load")
+    try:
+        indices = [(group if group.get(key) is not None else template).get_array(key).ravel() for key in ("index_1", "index_2")]
+        values = group.get_array("values")
+    except (TypeError, ValueError, AssertionError) as error:
+        raise DatasheetError(f"{where} in {shown(library.path)} has an unreadable table ({error})") from None
+    if values.shape != (len(indices[0]), len(indices[1])):
+        raise DatasheetError(f"{where} in {shown(library.path)} has {values.shape} values for indices of "
+                             f"{len(indices[0])} and {len(indices[1])}")
+    if axes[0] == "load":
+        indices, values = indices[::-1], values.T
+    return Table(indices[0] * library.time / 1e-9, indices[1] * library.capacitance / 1e-12, values)
+
+
+def one_table(library, parent, kind, where):
+    found = parent.get_groups(kind)
+    if len(found) != 1:
+        raise DatasheetError(f"{where} in {shown(library.path)} has {len(found) or 'no'} {kind} table")
+    return table(library, found[0], f"{where} {kind}")
+
+
+def timing(library, cell_group, cell_name, related, output):
+    """The unconditional timing group of the arc; a kit cell may add conditional copies."""
+    found = [group for group in pin(cell_group, output, library, cell_name).get_groups("timing")
+             if text(group.get("related_pin", "")) == related and group.get("when") is None]
+    if len(found) != 1:
+        raise DatasheetError(f"{cell_name} in {shown(library.path)} has {len(found) or 'no'} timing group from {related} to {output}")
+    return found[0]
+
+
+def arc_figures(library, cell_group, cell_name, related, output, slew_ns, load_pf):
+    """Delay and transition in ps of the output's rise and fall."""
+    group = timing(library, cell_group, cell_name, related, output)
+    where = f"{cell_name} {related} to {output}"
+    scale = library.time / 1e-12
+    figures = {}
+    for edge in ("rise", "fall"):
+        delay = one_table(library, group, f"cell_{edge}", where).at(slew_ns, load_pf) * scale
+        transition = one_table(library, group, f"{edge}_transition", where).at(slew_ns, load_pf) * scale
+        figures[edge] = (delay, transition)
+    return figures
+
+
+def energy_fj(library, cell_group, cell_name, related, output, edge, slew_ns, load_pf):
+    groups = [group for group in pin(cell_group, output, library, cell_name).get_groups("internal_power")
+              if text(group.get("related_pin", "")) == related and group.get("when") is None]
+    if not groups:
+        raise DatasheetError(f"{cell_name} in {shown(library.path)} has no internal_power group from {related} to {output}")
+    where = f"{cell_name} {related} to {output}"
+    return sum(one_table(library, group, f"{edge}_power", where).at(slew_ns, load_pf) for group in groups) * library.energy / 1e-15
+
+
+def leakage(library, cell_group, cell_name):
+    """Mean, least and greatest leakage in pW over the states, each extreme with its state."""
+    groups = cell_group.get_groups("leakage_power")
+    if not groups:
+        raise DatasheetError(f"{cell_name} in {shown(library.path)} has no leakage_power group")
+    states = {}
+    for group in groups:
+        value = group.get("value")
+        if value is None:
+            raise DatasheetError(f"a leakage_power group of {cell_name} in {shown(library.path)} has no value")
+        when = text(group.get("when", "")) or "any state"
+        states[when] = states.get(when, 0.0) + float(value) * library.power / 1e-12
+    least = min(states.items(), key=lambda item: item[1])
+    greatest = max(states.items(), key=lambda item: item[1])
+    return sum(states.values()) / len(states), least, greatest
+
+
+def capacitance_ff(library, cell_group, cell_name, name):
+    value = pin(cell_group, name, library, cell_name).get("capacitance")
+    if value is None:
+        raise DatasheetError(f"input {name} of {cell_name} in {shown(library.path)} has no capacitance")
+    return float(value) * library.capacitance / 1e-15
+
+
+def area_um2(library, cell_group, cell_name):
+    value = cell_group.get("area")
+    if value is None:
+        raise DatasheetError(f"{cell_name} in {shown(library.path)} has no area")
+    return float(value)
+
+
+def statetable(cell_group, cell_name, library):
+    found = cell_group.get_groups("statetable")
+    if not found:
+        return None
+    group = found[0]
+    if len(group.args) != 2 or group.get("table") is None:
+        raise DatasheetError(f"the statetable of {cell_name} in {shown(library.path)} is incomplete")
+    inputs, nodes = (text(argument).split() for argument in group.args)
+    rows = []
+    for line in text(group.get("table")).replace("\\\n", " ").split(","):
+        parts = [part.split() for part in line.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(nodes), len(nodes)]:
+            raise DatasheetError(f"cannot read the statetable row {line.strip()!r} of {cell_name} in {shown(library.path)}")
+        rows.append(parts)
+    return inputs, nodes, rows
+
+
+def expected_arcs(library, cell_group, cell_name):
+    """(input, output) of every arc that the output's function implies."""
+    inputs = pins_of(cell_group, "input")
+    table_found = statetable(cell_group, cell_name, library)
+    arcs = []
+    for output in pins_of(cell_group, "output"):
+        entry = pin(cell_group, output, library, cell_name)
+        function = entry.get("function") or entry.get("state_function")
+        if function is None:
+            raise DatasheetError(f"output {output} of {cell_name} in {shown(library.path)} has no function")
+        names = set(re.findall(r"[A-Za-z_]\w*", text(function)))
+        if table_found and names & set(table_found[1]):
+            names |= set(table_found[0])
+        arcs += [(name, output) for name in inputs if name in names]
+    if not arcs:
+        raise DatasheetError(f"{cell_name} in {shown(library.path)} has no arc from an input to an output")
+    return arcs
+
+
+# LAYOUT AND SCHEMATIC
+
+def site_width_um(path):
+    try:
+        source = Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"no site LEF {shown(path)}") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", source, re.M)
+    if not match:
+        raise DatasheetError(f"{shown(path)} gives no SITE SIZE")
+    return float(match.group(1))
+
+
+def cell_size_um(path, name):
+    if not Path(path).exists():
+        raise DatasheetError(f"no layout {shown(path)}; run make cells first")
+    try:
+        return views.cell_size_um(str(path), name)
+    except views.ViewError as error:
+        raise DatasheetError(str(error)) from None
+
+
+@dataclasses.dataclass
+class Device:
+    drain: str
+    gate: str
+    source: str
+    model: str
+    count: int
+    width_um: float                  # w times m
+
+
+def spice_number(word, where):
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg]?)\w*", word.lower())
+    if not match:
+        raise DatasheetError(f"{where}: cannot read the number {word!r}")
+    return float(match.group(1)) * SPICE_SCALES[match.group(2)]
+
+
+def devices(path, name):
+    """The transistors of NAME's .SUBCKT in a CDL file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise DatasheetError(f"no schematic {shown(path)}") from None
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    inside, found = False, []
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if words[0].upper() == ".ENDS":
+            if inside:
+                return found
+            continue
+        if inside and words[0][0] in "Mm":
+            if len(words) < 6:
+                raise DatasheetError(f"{shown(path)}: cannot read the device line {line.strip()!r}")
+            where = f"{shown(path)} {words[0]}"
+            parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in parameters:
+                raise DatasheetError(f"{where} has no width")
+            count = int(spice_number(parameters.get("m", "1"), where))
+            found.append(Device(words[1], words[2], words[3], words[5], count,
+                                count * spice_number(parameters["w"], where) / 1e-6))
+    raise DatasheetError(f"{shown(path)} has no complete .SUBCKT {name}")
+
+
+def output_stage_um(found, output):
+    """NMOS and PMOS width of the devices that drive the output."""
+    drivers = [device for device in found if output in (device.drain, device.source) and device.gate != output]
+    widths = [sum(device.width_um for device in drivers if kind in device.model.lower()) for kind in ("nmos", "pmos")]
+    if not all(widths):
+        raise DatasheetError(f"no NMOS and PMOS pair drives {output}")
+    return widths
+
+
+# RUN RECORD, BENCHES AND OPEN ITEMS
+
+RUN_KEYS = ("commit", "date", "runs", "transients", "core_seconds")
+
+
+def read_run(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"no run record {shown(path)}; characterise the cells first") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"the run record {shown(path)} is garbled ({error})") from None
+    if not isinstance(record, dict):
+        raise DatasheetError(f"the run record {shown(path)} is not a JSON object")
+    missing = [key for key in RUN_KEYS if key not in record]
+    if missing:
+        raise DatasheetError(f"the run record {shown(path)} has no {', '.join(missing)}")
+    return record
+
+
+def read_spec_values(path):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise DatasheetError(f"no specification values {shown(path)}; run signoff first") from None
+    header = ["row", "where", "value", "unit", "netlist"]
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{shown(path)} does not start with the header {','.join(header)}")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(header):
+            raise DatasheetError(f"{shown(path)} line {number} has {len(line)} fields where {len(header)} were expected")
+    return [dict(zip(header, line)) for line in lines[1:]]
+
+
+def read_config(path):
+    """[[spec]], [[bench]] and [[cell]] entries of the sign-off configuration and of the files it includes."""
+    entries = {"spec": [], "bench": [], "cell": []}
+    queue, seen = [Path(path)], set()
+    while queue:
+        current = queue.pop(0)
+        if current.resolve() in seen:
+            continue
+        seen.add(current.resolve())
+        try:
+            with open(current, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise DatasheetError(f"no sign-off configuration {shown(current)}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{shown(current)} is not readable TOML ({error})") from None
+        for key in entries:
+            entries[key] += data.get(key, [])
+        included = data.get("include", [])
+        queue += [ROOT / entry for entry in ([included] if isinstance(included, str) else included)]
+    return entries
+
+
+def read_pending(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise DatasheetError(f"no open item list {shown(path)}") from None
+    items = {}
+    for line in lines:
+        words = line.split(None, 1)
+        if words and not words[0].startswith("#"):
+            items[words[0]] = words[1].strip() if len(words) > 1 else ""
+    return items
+
+
+# RESTRUCTUREDTEXT
+
+def heading(title, mark):
+    return [title, mark * len(title), ""]
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        for at, entry in enumerate(row):
+            lines.append(f"   {'* -' if at == 0 else '  -'} {entry}".rstrip())
+    return lines + [""]
+
+
+def fixed(value, places=1):
+    return f"{value:.{places}f}"
+
+
+def joined(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def condition(inputs, given):
+    levels = [(name, "high" if word == "H" else "low") for name, word in zip(inputs, given) if word != "-"]
+    if not levels:
+        return "in any state"
+    if len(levels) > 1 and len({level for _, level in levels}) == 1:
+        return f"{joined(name for name, _ in levels)} are {'both' if len(levels) == 2 else 'all'} {levels[0][1]}"
+    return joined(f"{name} is {level}" for name, level in levels)
+
+
+def function_sentence(output, inputs, rows):
+    outcomes = {"H": [], "L": [], "N": []}
+    for given, _, after in rows:
+        outcomes.setdefault(after[0], []).append(condition(inputs, given))
+    parts = [f"{verb} when {' or '.join(outcomes[word])}" for word, verb in
+             (("H", "goes high"), ("L", "goes low"), ("N", "holds its value")) if outcomes[word]]
+    return f"{output} {joined(parts)}."
+
+
+# DATASHEETS
+
+@dataclasses.dataclass
+class Inputs:
+    corners: list
+    libraries: dict                  # corner name: Library
+    run: dict
+    run_path: Path
+    spec_rows: list
+    spec_path: Path
+    pending: dict
+    pending_path: Path
+    config: dict
+    config_path: Path
+    limits_path: Path
+    site_um: float
+    site_path: Path
+    gds_dir: Path
+    cells_dir: Path
+    kit: dict = None                 # corner name: Library
+    kit_cdl: Path = None
+
+
+def first_line(name, inputs, neighbours):
+    files = [library.path for library in inputs.libraries.values()]
+    files += [inputs.gds_dir / f"{name}.gds", inputs.site_path, inputs.cells_dir / name / f"{name}.cdl",
+              inputs.run_path, inputs.spec_path, inputs.pending_path, inputs.config_path, inputs.limits_path]
+    if neighbours:
+        files += [library.path for library in inputs.kit.values()] + [inputs.kit_cdl]
+    return f".. Generated by ubex/datasheet.py from {', '.join(shown(path) for path in files)}; do not edit."
+
+
+def corner_sentence(inputs):
+    described = [f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)" for corner in inputs.corners]
+    return f"Figures are given at the corners {joined(described)} of the specification."
+
+
+def size_section(name, inputs, cell_groups):
+    width, height = cell_size_um(inputs.gds_dir / f"{name}.gds", name)
+    area = width * height
+    for corner, cell_group in cell_groups.items():
+        library = inputs.libraries[corner]
+        if abs(area_um2(library, cell_group, name) - area) > 1e-3 * area:
+            raise DatasheetError(f"{name} in {shown(library.path)} has area {area_um2(library, cell_group, name):g} um2, "
+                                 f"but its layout measures {area:g} um2; write the Liberty again")
+    sites = width / inputs.site_um
+    if abs(sites - round(sites)) > 1e-6:
+        raise DatasheetError(f"{name} is {width:g} um wide, which is not a whole number of {inputs.site_um:g} um sites")
+    found = devices(inputs.cells_dir / name / f"{name}.cdl", name)
+    counts = [sum(device.count for device in found if kind in device.model.lower()) for kind in ("nmos", "pmos")]
+    total = sum(device.count for device in found)
+    transistors = f"{total} ({counts[0]} NMOS, {counts[1]} PMOS)" if total else "none"
+    lines = heading("Size", "-")
+    lines += list_table(["Width (um)", "Height (um)", "Area (um2)", "Sites", "Transistors"],
+                        [[fixed(width, 2), fixed(height, 2), fixed(area, 2), f"{round(sites)} of {inputs.site_um:g} um", transistors]])
+    return lines, area, found
+
+
+def run_section(name, inputs):
+    run = inputs.run
+    lines = heading("Run", "-")
+    lines += [f"The timing, capacitance, leakage and energy figures come from the characterisation run at commit "
+              f"{run['commit']} on {run['date']}, which made {run['runs']} ngspice runs with {run['transients']} transients "
+              f"in {run['core_seconds']} core-seconds. It simulated the netlist that ``signoff extract`` writes from the "
+              f"layout, and ubex/liberty.py wrote its figures into the Liberty files read here.", ""]
+    return lines
+
+
+def limit(spec):
+    if spec.get("stretch"):
+        return "none (stretch)"
+    bounds = [f"at least {spec['min']:g}" if "min" in spec else "", f"at most {spec['max']:g}" if "max" in spec else ""]
+    return " and ".join(bound for bound in bounds if bound) or "none"
+
+
+def bench_section(name, inputs, physical):
+    specs = {spec["name"]: spec for spec in inputs.config["spec"] if spec.get("cell") == name and "name" in spec}
+    if not specs and not physical:
+        return []
+    lines = heading("Bench figures", "-")
+    benches = sorted({str(spec.get("figure", "")).split(".")[0] for spec in specs.values()} - {""})
+    decks = {bench.get("name"): bench.get("deck") or bench.get("command") for bench in inputs.config["bench"]}
+    described = joined([f"{bench} ({decks[bench]})" if decks.get(bench) else bench for bench in benches] or ["not named"])
+    rows = [row for row in inputs.spec_rows if row["row"] in specs]
+    if rows:
+        netlists = sorted({row["netlist"] for row in rows})
+        lines += [f"These are the rows of the specification that bear on {name}, as the last sign-off run measured them "
+                  f"with the bench {described} on its {joined(netlists)} netlist. They were read from {shown(inputs.spec_path)}.", ""]
+        lines += list_table(["Row", "Where", "Value", "Limit", "Unit"],
+                            [[row["row"], row["where"], row["value"], limit(specs[row["row"]]), row["unit"]] for row in rows])
+        return lines
+    if specs:
+        lines += [f"The figures of {name} come from the bench {described}, in the rows {joined(sorted(specs))} of the "
+                  f"specification. The specification values of the last sign-off run ({shown(inputs.spec_path)}) hold none "
+                  f"of them yet, so none are printed here.", ""]
+        return lines
+    reason = inputs.pending.get(f"bench:{name}")
+    found = (f"No row of the specification names {name}, and the specification values of the last sign-off run "
+             f"({shown(inputs.spec_path)}) hold none for it, so this sheet gives no electrical figures.")
+    if reason is not None:
+        found += f" Its own bench is an open item of the sign-off (bench:{name}), whose reason reads: {reason}."
+    return lines + [found, ""]
+
+
+def physical_sheet(name, inputs, cell_groups):
+    lines = heading(f"{name} {TITLES.get(name, 'cell')}", "=")
+    typical = inputs.corners[0].name
+    cell_group = cell_groups[typical]
+    library = inputs.libraries[typical]
+    tie = TIES.get(name, f"{name} is a physical cell.")
+    flags = [flag for flag in ("dont_use", "dont_touch") if text(cell_group.get(flag, "false")) == "true"]
+    marked = f" The Liberty marks it {joined(flags)}." if flags else ""
+    lines += [f"{tie} It has no logic and no signal pins.{marked}", ""]
+    size, _, _ = size_section(name, inputs, cell_groups)
+    lines += size
+    supplies = []
+    for group in cell_group.get_groups("pg_pin"):
+        supply = text(group.args[0])
+        volts = []
+        for corner in inputs.corners:
+            maps = [entry for entry in inputs.libraries[corner.name].group.get_attributes("voltage_map")
+                    if isinstance(entry, list) and text(entry[0]) == supply]
+            if len(maps) != 1:
+                raise DatasheetError(f"{shown(inputs.libraries[corner.name].path)} has no voltage_map for {supply}")
+            volts.append(f"{float(maps[0][1]) * inputs.libraries[corner.name].voltage:g}")
+        supplies.append([supply, text(group.get("pg_type", "")).replace("primary_", ""), *volts])
+    if not supplies:
+        raise DatasheetError(f"{name} in {shown(library.path)} has no pg_pin")
+    lines += heading("Supplies", "-")
+    lines += list_table(["Pin", "Kind", *(f"{corner.name} (V)" for corner in inputs.corners)], supplies)
+    lines += bench_section(name, inputs, True)
+    return lines
+
+
+def logic_sheet(name, inputs, cell_groups):
+    corners = inputs.corners
+    typical = corners[0].name
+    library, cell_group = inputs.libraries[typical], cell_groups[typical]
+    arcs = expected_arcs(library, cell_group, name)
+    for corner in corners[1:]:
+        other = expected_arcs(inputs.libraries[corner.name], cell_groups[corner.name], name)
+        if other != arcs:
+            raise DatasheetError(f"{name} has arcs {arcs} at {typical} but {other} at {corner.name}")
+
+    # FUNCTION
+    lines = heading(f"{name} {TITLES.get(name, 'cell')}", "=")
+    found_table = statetable(cell_group, name, library)
+    outputs = pins_of(cell_group, "output")
+    if found_table:
+        table_inputs, nodes, rows = found_table
+        node_pins = {text(pin(cell_group, output, library, name).get("state_function", "")): output for output in outputs}
+        shown_output = node_pins.get(nodes[0], nodes[0])
+        lines += [f"{name} is a {TITLES.get(name, 'cell')}. {function_sentence(shown_output, table_inputs, rows)}", ""]
+        with_state = any(word != "-" for _, now, _ in rows for word in now)
+        header = [*table_inputs, *([f"{shown_output} before"] if with_state else []), shown_output]
+        level = {"H": "1", "L": "0", "N": "holds", "-": "any"}
+        body = [[*(level[word] for word in given), *([level[now[0]]] if with_state else []), level[after[0]]]
+                for given, now, after in rows]
+        lines += list_table(header, body)
+    else:
+        for output in outputs:
+            function = text(pin(cell_group, output, library, name).get("function"))
+            lines += [f"{output} = {function}", ""]
+    lines += [corner_sentence(inputs), ""]
+
+    # PINS
+    lines += heading("Pins", "-")
+    rows = []
+    for group in cell_group.get_groups("pin"):
+        pin_name = text(group.args[0])
+        direction = text(group.get("direction", ""))
+        related = [text(group.get(key, "")) for key in ("related_power_pin", "related_ground_pin")]
+        capacitances = [fixed(capacitance_ff(inputs.libraries[corner.name], cell_groups[corner.name], name, pin_name), 2)
+                        if direction == "input" else "" for corner in corners]
+        rows.append([pin_name, direction, ", ".join(word for word in related if word), *capacitances])
+    for group in cell_group.get_groups("pg_pin"):
+        rows.append([text(group.args[0]), text(group.get("pg_type", "")).replace("primary_", ""), "", *("" for _ in corners)])
+    lines += list_table(["Pin", "Direction", "Supply", *(f"Capacitance {corner.name} (fF)" for corner in corners)], rows)
+
+    # SIZE
+    size, area, schematic = size_section(name, inputs, cell_groups)
+    lines += size
+
+    # TIMING
+    grid = one_table(library, timing(library, cell_group, name, *arcs[0]), "cell_rise", name)
+    thresholds = {key: float(library.attribute(key)) for key in THRESHOLDS}
+    for first, second in zip(THRESHOLDS[::2], THRESHOLDS[1::2]):
+        if thresholds[first] != thresholds[second]:
+            raise DatasheetError(f"{shown(library.path)} sets {first} and {second} apart, which this datasheet cannot state once")
+    lines += heading("Timing", "-")
+    lines += [f"Delay runs from {thresholds['input_threshold_pct_rise']:g} % of the input swing to "
+              f"{thresholds['output_threshold_pct_rise']:g} % of the output swing, and transition from "
+              f"{thresholds['slew_lower_threshold_pct_rise']:g} to {thresholds['slew_upper_threshold_pct_rise']:g} %. "
+              f"The figures below are at an input slew of {SLEW_NS * 1e3:g} ps. The Liberty tables span slews of "
+              f"{grid.slews_ns[0] * 1e3:g} to {grid.slews_ns[-1] * 1e3:g} ps and loads of {grid.loads_pf[0] * 1e3:g} to "
+              f"{grid.loads_pf[-1] * 1e3:g} fF.", ""]
+    rows = []
+    for related, output in arcs:
+        for edge in ("rise", "fall"):
+            for load in LOADS_PF:
+                entry = [f"{related} to {output}", f"{output} {edge}", fixed(load * 1e3, 0)]
+                for corner in corners:
+                    figures = arc_figures(inputs.libraries[corner.name], cell_groups[corner.name], name, related, output, SLEW_NS, load)
+                    entry += [fixed(value) for value in figures[edge]]
+                rows.append(entry)
+    header = ["Arc", "Edge", "Load (fF)"]
+    for corner in corners:
+        header += [f"Delay {corner.name} (ps)", f"Transition {corner.name} (ps)"]
+    lines += list_table(header, rows)
+
+    # POWER
+    lines += heading("Power", "-")
+    lines += ["Leakage is taken over the states that the Liberty lists.", ""]
+    rows = []
+    for corner in corners:
+        mean, least, greatest = leakage(inputs.libraries[corner.name], cell_groups[corner.name], name)
+        rows.append([corner.name, fixed(mean), fixed(least[1]), f"``{least[0]}``", fixed(greatest[1]), f"``{greatest[0]}``"])
+    lines += list_table(["Corner", "Mean (pW)", "Least (pW)", "In state", "Greatest (pW)", "In state"], rows)
+    lines += [f"Internal energy per output transition is given at an input slew of {SLEW_NS * 1e3:g} ps and a load of "
+              f"{ENERGY_LOAD_PF * 1e3:g} fF.", ""]
+    rows = []
+    for related, output in arcs:
+        entry = [f"{related} to {output}"]
+        for corner in corners:
+            for edge in ("rise", "fall"):
+                entry.append(fixed(energy_fj(inputs.libraries[corner.name], cell_groups[corner.name], name, related, output,
+                                             edge, SLEW_NS, ENERGY_LOAD_PF), 2))
+        rows.append(entry)
+    header = ["Arc"] + [f"{output_edge} {corner.name} (fJ)" for corner in corners for output_edge in ("Rise", "Fall")]
+    lines += list_table(header, rows)
+
+    # BESIDE THE KIT
+    if name in NEIGHBOURS:
+        lines += kit_section(name, inputs, cell_groups, arcs, area, schematic)
+    lines += bench_section(name, inputs, False)
+    lines += run_section(name, inputs)
+    return lines
+
+
+def kit_section(name, inputs, cell_groups, arcs, area, schematic):
+    corners = inputs.corners
+    neighbours = NEIGHBOURS[name]
+    lines = heading("Beside the kit", "-")
+    kit_groups = {corner.name: {cell: inputs.kit[corner.name].cell(cell) for cell, _, _ in neighbours} for corner in corners}
+
+    # WHAT IS COMPARED
+    spans = {}
+    for cell, related_pin, output_pin in neighbours:
+        slews, loads = [], []
+        for corner in corners:
+            kit = inputs.kit[corner.name]
+            group = timing(kit, kit_groups[corner.name][cell], cell, related_pin, output_pin)
+            for load in LOADS_PF:
+                around = one_table(kit, group, "cell_rise", cell).brackets(SLEW_NS, load)
+                slews += list(around[0] * 1e3)
+                loads += list(around[1] * 1e3)
+        spans[cell] = (f"{min(slews):.3g} to {max(slews):.3g} ps", f"{min(loads):.3g} to {max(loads):.3g} fF")
+    steps = []
+    for axis, word in enumerate(("slew", "load")):
+        found = [span[axis] for span in spans.values()]
+        usual = max(set(found), key=found.count)
+        others = [f"{span[axis]} for {cell}" for cell, span in spans.items() if span[axis] != usual]
+        steps.append(f"from {usual} in {word}" + (f" ({', '.join(others)})" if others else ""))
+    cells = joined([f"{cell} ({related_pin} to {output_pin})" for cell, related_pin, output_pin in neighbours])
+    lines += [f"{name} is set beside the kit's {cells}, at the same slew and loads as above. The kit's figures are "
+              f"interpolated bilinearly in its own tables, from the groups that carry no condition. Around our points "
+              f"these tables step {joined(steps)}."]
+    notes = []
+    for corner in corners:
+        notes += differences(inputs.libraries[corner.name], inputs.kit[corner.name])
+    if notes:
+        lines[-1] += " " + " ".join(dict.fromkeys(notes))
+    else:
+        lines[-1] += " The kit's libraries use the same units and the same delay and transition thresholds as ours."
+    lines.append("")
+
+    # DELAYS
+    for corner in corners:
+        ours, kit = inputs.libraries[corner.name], inputs.kit[corner.name]
+        rows = []
+        entries = [(name, related_pin, output_pin, ours, cell_groups[corner.name]) for related_pin, output_pin in arcs]
+        entries += [(cell, related_pin, output_pin, kit, kit_groups[corner.name][cell]) for cell, related_pin, output_pin in neighbours]
+        for cell, related_pin, output_pin, library, group in entries:
+            figures = [arc_figures(library, group, cell, related_pin, output_pin, SLEW_NS, load) for load in LOADS_PF]
+            rows.append([cell, f"{related_pin} to {output_pin}",
+                         *(fixed(figure[edge][0]) for edge in ("rise", "fall") for figure in figures)])
+        header = ["Cell", "Arc", *(f"{edge} delay at {load * 1e3:g} fF (ps)" for edge in ("Rise", "Fall") for load in LOADS_PF)]
+        lines += [f"Delay at {corner.name}:", ""]
+        lines += list_table(header, rows)
+
+    # INPUT CAPACITANCE, AREA AND OUTPUT STAGE
+    kit_cells = {cell: devices(inputs.kit_cdl, cell) for cell, _, _ in neighbours}
+    rows = []
+    entries = [(name, sorted({related_pin for related_pin, _ in arcs}), arcs[0][1], inputs.libraries, cell_groups, schematic)]
+    entries += [(cell, [related_pin], output_pin, inputs.kit, {corner.name: kit_groups[corner.name][cell] for corner in corners},
+                 kit_cells[cell]) for cell, related_pin, output_pin in neighbours]
+    for cell, pin_names, output_pin, libraries, groups, found in entries:
+        capacitances = [", ".join(fixed(capacitance_ff(libraries[corner.name], groups[corner.name], cell, pin_name), 2)
+                                  for pin_name in pin_names) for corner in corners]
+        cell_area = area if cell == name else area_um2(libraries[corners[0].name], groups[corners[0].name], cell)
+        widths = output_stage_um(found, output_pin)
+        rows.append([cell, ", ".join(pin_names), *capacitances, fixed(cell_area, 2), f"{widths[0]:g}, {widths[1]:g}"])
+    header = ["Cell", "Inputs", *(f"Capacitance {corner.name} (fF)" for corner in corners), "Area (um2)",
+              "Output NMOS, PMOS width (um)"]
+    lines += ["Input capacitance, area and the widths of the transistors that drive the output, the last read from the "
+              "schematics:", ""]
+    lines += list_table(header, rows)
+    return lines
+
+
+def datasheet(name, inputs):
+    cell_groups = {corner.name: inputs.libraries[corner.name].cell(name) for corner in inputs.corners}
+    physical = not cell_groups[inputs.corners[0].name].get_groups("pin")
+    neighbours = name in NEIGHBOURS and not physical
+    body = physical_sheet(name, inputs, cell_groups) if physical else logic_sheet(name, inputs, cell_groups)
+    while body and body[-1] == "":
+        body.pop()
+    return "\n".join([first_line(name, inputs, neighbours), "", *body, ""])
+
+
+def index(names):
+    lines = [".. Generated by ubex/datasheet.py from the list of cells it was given; do not edit.", "",
+             *heading("Datasheets", "="), "The cells below each have a datasheet of one page.", ""]
+    lines += list_table(["Cell", "Kind"], [[f"`{name} <{name}.rst>`_", TITLES.get(name, "cell")] for name in names])
+    return "\n".join(lines)
+
+
+def kit_path(kit_dir, corner):
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    temperature = f"{corner.temp:g}".replace("-", "m")
+    return Path(kit_dir) / "lib" / f"{KIT_LIBRARY}_{corner.name}_{volts}V_{temperature}C.lib"
+
+
+def gather(names, lib_dir, char, gds_dir, cells_dir, site_lef, spec_values, pending, config, limits, kit_dir):
+    corners = characterise.corners(Path(limits))
+    libraries = {}
+    for corner in corners:
+        libraries[corner.name] = read_library(Path(lib_dir) / f"{LIBRARY}_{corner.name}.lib")
+        check_corner(libraries[corner.name], corner)
+    inputs = Inputs(corners, libraries, read_run(Path(char) / "run.json"), Path(char) / "run.json",
+                    read_spec_values(spec_values), Path(spec_values), read_pending(pending), Path(pending),
+                    read_config(config), Path(config), Path(limits),
+                    site_width_um(site_lef), Path(site_lef), Path(gds_dir), Path(cells_dir))
+    if any(name in NEIGHBOURS for name in names):
+        if kit_dir is None:
+            raise DatasheetError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
+        inputs.kit = {}
+        for corner in corners:
+            inputs.kit[corner.name] = read_library(kit_path(kit_dir, corner))
+            check_corner(inputs.kit[corner.name], corner)
+        inputs.kit_cdl = Path(kit_dir) / "cdl" / f"{KIT_LIBRARY}.cdl"
+    return inputs
+
+
+def write(names, inputs, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    pages = {name: datasheet(name, inputs) for name in names}
+    for name, page in pages.items():
+        (out / f"{name}.rst").write_text(page)
+    (out / "index.rst").write_text(index(names))
+
+
+def main(argv=None):
+    pdk = os.environ.get("PDK_ROOT")
+    parser = argparse.ArgumentParser(description="write a one-page datasheet for each cell")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib-dir", default="build/lib")
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--out", default="doc/datasheets")
+    parser.add_argument("--gds-dir", default="build/gds")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--site-lef", default="build/lef/UbexSite.lef")
+    parser.add_argument("--spec-values", default="build/signoff/ubex/spec/values.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--config", default="signoff/ubex.toml")
+    parser.add_argument("--limits", default="signoff/ubex.limits.toml")
+    parser.add_argument("--kit-dir", default=str(Path(pdk) / KIT_FOLDER) if pdk else None)
+    args = parser.parse_args(argv)
+    try:
+        inputs = gather(args.cells, args.lib_dir, args.char, args.gds_dir, args.cells_dir, args.site_lef, args.spec_values,
+                        args.pending, args.config, args.limits, args.kit_dir)
+        write(args.cells, inputs, args.out)
+    except (DatasheetError, characterise.CharacteriseError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {', '.join(f'{name}.rst' for name in args.cells)} and index.rst in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
