@@ -88,7 +88,7 @@ build/verilog/$(1).v: cells/$(1)/$(1).v build/lib/ubex_typ.lib ubex/verilog.py
 endef
 $(foreach c,$(CELLS),$(eval $(call verilog_rule,$(c))))
 
-datasheets: views
+datasheets: signoff
 	$(PY) -m ubex.datasheet $(CELLS) --lib-dir build/lib --char build/char --out doc/datasheets
 
 update-views: views
