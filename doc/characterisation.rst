@@ -71,9 +71,9 @@ Each ngspice run has one thread and its own folder under ``build/char/runs``, an
    * - C2 at typ and slow (TAP has no logic)
      - 24
      - 100
-     - RUN_CORE_SECONDS core-seconds
+     - 75.5 core-seconds
 
-The figures are from the run RUN_NAME. The plan gives the cell characterisation of the whole library about 1,500 short transients. ``tests/test_budget.py`` projects C2's count a pin onto the input pins of every planned cell and holds the total under that figure as a count.
+The figures are from the characterisation in ``.ci/run`` on a fresh clone of commit 0b8f214 on 2026-12-19, which took 15.0 s on 8 workers. The plan gives the cell characterisation of the whole library about 1,500 short transients. ``tests/test_budget.py`` projects C2's count a pin onto the input pins of every planned cell and holds the total under that figure as a count.
 
 Checks
 ------
