@@ -46,8 +46,8 @@ def test_physical_cell_has_no_arcs(library):
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("SLOWONLY", "input_net_transition: reference point 0.08 outside the index 0.0801 to 0.2"),
-    ("SMALLLOAD", "total_output_net_capacitance: reference point 0.006 outside the index 0.001 to 0.0059"),
+    ("SLOWONLY", "SLOWONLY A to Y cell_rise: slew 0.08 ns lies outside the index 0.0801 to 0.2 ns"),
+    ("SMALLLOAD", "SMALLLOAD A to Y cell_rise: load 0.006 pF lies outside the index 0.001 to 0.0059 pF"),
     ("NOFALL", "NOFALL A to Y: no cell_fall table"),
     ("NORISE", "NORISE A to Y: no cell_rise table"),
     ("SHORTROW", "cell_rise: a row of 2 values along total_output_net_capacitance for an index of 3"),

@@ -11,12 +11,10 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
-from liberty.types import EscapedString
 
-from ubex import characterise, views
+from ubex import characterise, libread, views
 from ubex.liberty import LIBRARY
+from ubex.libread import text
 
 ROOT = characterise.ROOT
 
@@ -36,8 +34,6 @@ TIES = {"TAP": "TAP ties the NWell of the VDD band to VDD and the substrate to V
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
-AXES = {"input_net_transition": "slew", "input_transition_time": "slew", "total_output_net_capacitance": "load"}
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -45,8 +41,7 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def text(value):
-    return value.value if isinstance(value, EscapedString) else str(value)
+liberty_faults = libread.raised_as(DatasheetError)
 
 
 def shown(path):
@@ -62,11 +57,7 @@ def shown(path):
 # LIBERTY
 
 @dataclasses.dataclass
-class Library:
-    path: Path
-    group: object
-    time: float                      # seconds per time unit
-    capacitance: float               # farads per capacitance unit
+class Library(libread.Library):
     power: float                     # watts per leakage power unit
     voltage: float                   # volts per voltage unit
 
@@ -74,49 +65,14 @@ class Library:
     def energy(self):
         return self.voltage * self.capacitance
 
-    def attribute(self, key):
-        value = self.group.get(key)
-        if value is None:
-            raise DatasheetError(f"{shown(self.path)} has no {key}")
-        return value
 
-    def cell(self, name):
-        found = self.group.get_groups("cell", name)
-        if len(found) != 1:
-            raise DatasheetError(f"{shown(self.path)} has {len(found) or 'no'} cell {name}")
-        return found[0]
-
-
-def unit_scale(value, base, path, key):
-    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]*)" + base.lower() + r"\s*", text(value).lower())
-    if not match or match.group(2) not in PREFIXES:
-        raise DatasheetError(f"{shown(path)}: cannot read {key} {text(value)!r}")
-    return float(match.group(1)) * PREFIXES[match.group(2)]
-
-
+@liberty_faults
 def read_library(path):
-    path = Path(path)
-    try:
-        source = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"no Liberty file {shown(path)}") from None
-    try:
-        group = parse_liberty(source)
-    except (ParserError, ValueError, AssertionError) as error:
-        raise DatasheetError(f"{shown(path)} is not readable Liberty ({error})") from None
-    if group.group_name != "library":
-        raise DatasheetError(f"{shown(path)} does not hold a library group")
-    library = Library(path, group, 0, 0, 0, 0)
-    load_unit = library.attribute("capacitive_load_unit")
-    if not isinstance(load_unit, list) or len(load_unit) != 2:
-        raise DatasheetError(f"{shown(path)}: cannot read capacitive_load_unit {load_unit!r}")
-    library.time = unit_scale(library.attribute("time_unit"), "s", path, "time_unit")
-    library.capacitance = float(load_unit[0]) * unit_scale(f"1{text(load_unit[1])}", "f", path, "capacitive_load_unit")
-    library.power = unit_scale(library.attribute("leakage_power_unit"), "w", path, "leakage_power_unit")
-    library.voltage = unit_scale(library.attribute("voltage_unit"), "v", path, "voltage_unit")
-    return library
+    found = libread.read_library(path, shown(path))
+    return Library(**vars(found), power=found.unit("leakage_power_unit", "W"), voltage=found.unit("voltage_unit", "V"))
 
 
+@liberty_faults
 def check_corner(library, corner):
     voltage = float(library.attribute("nom_voltage")) * library.voltage
     temperature = float(library.attribute("nom_temperature"))
@@ -126,10 +82,11 @@ def check_corner(library, corner):
 
 
 def unit_name(scale, base):
-    prefixes = [prefix for prefix, value in PREFIXES.items() if np.isclose(value, scale, rtol=1e-9, atol=0)]
+    prefixes = [prefix for prefix, value in libread.PREFIXES.items() if np.isclose(value, scale, rtol=1e-9, atol=0)]
     return f"{prefixes[0]}{base}" if prefixes else f"units of {scale:g} {base}"
 
 
+@liberty_faults
 def differences(ours, theirs):
     """Sentences naming where the kit's library measures or counts differently from ours."""
     found = []
@@ -159,66 +116,11 @@ def pins_of(cell_group, direction):
 
 # TABLES
 
-def segment(points, at, what):
-    if len(points) < 2 or np.any(np.diff(points) <= 0):
-        raise DatasheetError(f"the {what} index {list(points)} is not rising")
-    tolerance = 1e-9 * (points[-1] - points[0])
-    if at < points[0] - tolerance or at > points[-1] + tolerance:
-        raise DatasheetError(f"{at:g} lies outside the {what} index {points[0]:g} to {points[-1]:g}")
-    return int(min(max(np.searchsorted(points, at, side="right") - 1, 0), len(points) - 2))
-
-
-def bilinear(slews, loads, values, slew, load):
-    """Value at (slew, load) from a table whose rows follow slews and columns follow loads."""
-    row, column = segment(slews, slew, "slew"), segment(loads, load, "load")
-    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    along = (load - loads[column]) / (loads[column + 1] - loads[column])
-    corners = values[row:row + 2, column:column + 2]
-    return float((1 - across) * (1 - along) * corners[0, 0] + across * (1 - along) * corners[1, 0]
-                 + (1 - across) * along * corners[0, 1] + across * along * corners[1, 1])
-
-
-@dataclasses.dataclass
-class Table:
-    slews_ns: np.ndarray
-    loads_pf: np.ndarray
-    values: np.ndarray               # in the library's units, rows along slews_ns
-
-    def at(self, slew_ns, load_pf):
-        return bilinear(self.slews_ns, self.loads_pf, self.values, slew_ns, load_pf)
-
-    def brackets(self, slew_ns, load_pf):
-        row, column = segment(self.slews_ns, slew_ns, "slew"), segment(self.loads_pf, load_pf, "load")
-        return self.slews_ns[row:row + 2], self.loads_pf[column:column + 2]
-
-
-def table(library, group, where):
-    name = text(group.args[0]) if group.args else ""
-    templates = library.group.get_groups("lu_table_template", name) + library.group.get_groups("power_lut_template", name)
-    if len(templates) != 1:
-        raise DatasheetError(f"{where} in {shown(library.path)} uses template {name!r}, which the library does not define once")
-    template = templates[0]
-    axes = [AXES.get(text(template.get(f"variable_{index}", ""))) for index in (1, 2)]
-    if sorted(axes, key=str) != ["load", "slew"]:
-        raise DatasheetError(f"template {name} in {shown(library.path)} is not a table of input slew and output load")
-    try:
-        indices = [(group if group.get(key) is not None else template).get_array(key).ravel() for key in ("index_1", "index_2")]
-        values = group.get_array("values")
-    except (TypeError, ValueError, AssertionError) as error:
-        raise DatasheetError(f"{where} in {shown(library.path)} has an unreadable table ({error})") from None
-    if values.shape != (len(indices[0]), len(indices[1])):
-        raise DatasheetError(f"{where} in {shown(library.path)} has {values.shape} values for indices of "
-                             f"{len(indices[0])} and {len(indices[1])}")
-    if axes[0] == "load":
-        indices, values = indices[::-1], values.T
-    return Table(indices[0] * library.time / 1e-9, indices[1] * library.capacitance / 1e-12, values)
-
-
 def one_table(library, parent, kind, where):
     found = parent.get_groups(kind)
     if len(found) != 1:
         raise DatasheetError(f"{where} in {shown(library.path)} has {len(found) or 'no'} {kind} table")
-    return table(library, found[0], f"{where} {kind}")
+    return libread.table(library, found[0], f"{where} {kind}")
 
 
 def timing(library, cell_group, cell_name, related, output):
@@ -230,6 +132,7 @@ def timing(library, cell_group, cell_name, related, output):
     return found[0]
 
 
+@liberty_faults
 def arc_figures(library, cell_group, cell_name, related, output, slew_ns, load_pf):
     """Delay and transition in ps of the output's rise and fall."""
     group = timing(library, cell_group, cell_name, related, output)
@@ -243,6 +146,7 @@ def arc_figures(library, cell_group, cell_name, related, output, slew_ns, load_p
     return figures
 
 
+@liberty_faults
 def energy_fj(library, cell_group, cell_name, related, output, edge, slew_ns, load_pf):
     groups = [group for group in pin(cell_group, output, library, cell_name).get_groups("internal_power")
               if text(group.get("related_pin", "")) == related and group.get("when") is None]
@@ -826,6 +730,7 @@ def kit_section(name, inputs, cell_groups, arcs, area, schematic):
     return lines
 
 
+@liberty_faults
 def datasheet(name, inputs):
     cell_groups = {corner.name: inputs.libraries[corner.name].cell(name) for corner in inputs.corners}
     physical = not cell_groups[inputs.corners[0].name].get_groups("pin")
