@@ -506,7 +506,8 @@ def bench_section(name, inputs, physical):
     rows = [row for row in inputs.spec_rows if row["row"] in specs]
     if rows:
         netlists = sorted({row["netlist"] for row in rows})
-        lines += [f"These are the rows of the specification that bear on {name}, as the last sign-off run measured them "
+        lines += [f"These are the rows of the specification that bear on {name}, as the sign-off run on the build of commit "
+                  f"{inputs.run['commit']} measured them "
                   f"with the bench {described} on its {joined(netlists)} netlist. They were read from {shown(inputs.spec_path)}.", ""]
         lines += list_table(["Row", "Where", "Value", "Limit", "Unit"],
                             [[row["row"], row["where"], row["value"], limit(specs[row["row"]]), row["unit"]] for row in rows])
