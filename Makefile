@@ -71,13 +71,13 @@ endef
 $(foreach c,$(CELLS),$(eval $(call extract_rule,$(c))))
 
 build/char/run.json: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c)/$(c).toml) \
-		ubex/characterise.py ubex/logic.py signoff/ubex.limits.toml | setup
+		ubex/characterise.py ubex/logic.py ubex/netlist.py signoff/ubex.limits.toml | setup
 	rm -rf build/char
 	$(PY) -m ubex.characterise $(CELLS)
 
 liberty: $(foreach k,$(CORNERS),build/lib/ubex_$(k).lib)
 
-build/lib/ubex_%.lib: build/char/run.json ubex/liberty.py $(foreach c,$(CELLS),build/gds/$(c).gds)
+build/lib/ubex_%.lib: build/char/run.json ubex/liberty.py ubex/logic.py $(foreach c,$(CELLS),build/gds/$(c).gds)
 	$(PY) -m ubex.liberty $(CELLS) --corner $* --out $@
 
 verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)

@@ -244,7 +244,7 @@ def test_subckt_ports():
 
 
 def test_netlist_without_the_cell_fails():
-    with pytest.raises(characterise.CharacteriseError, match="the netlist has no .subckt C2"):
+    with pytest.raises(characterise.CharacteriseError, match="the netlist has no .SUBCKT C2"):
         characterise.subckt_ports((CASES / "other_cell.spice").read_text(), "C2")
 
 

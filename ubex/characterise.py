@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ubex import logic
+from ubex import logic, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -106,11 +106,10 @@ def spiceinit():
 # NETLIST
 
 def subckt_ports(text, cell):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise CharacteriseError(f"the netlist has no .subckt {cell}")
+    try:
+        return netlist.subcircuit(text, cell, "the netlist")[0]
+    except netlist.NetlistError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def node(port):

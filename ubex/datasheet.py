@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ubex import characterise, libread, views
+from ubex import characterise, libread, netlist, views
 from ubex.liberty import LIBRARY
 from ubex.libread import text
 
@@ -34,7 +34,6 @@ TIES = {"TAP": "TAP ties the NWell of the VDD band to VDD and the substrate to V
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
-SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class DatasheetError(RuntimeError):
@@ -255,48 +254,32 @@ class Device:
     width_um: float                  # w times m
 
 
-def spice_number(word, where):
-    match = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg]?)\w*", word.lower())
-    if not match:
-        raise DatasheetError(f"{where}: cannot read the number {word!r}")
-    return float(match.group(1)) * SPICE_SCALES[match.group(2)]
-
-
 def devices(path, name):
     """The transistors of NAME's .SUBCKT in a CDL file."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except FileNotFoundError:
         raise DatasheetError(f"no schematic {shown(path)}") from None
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    inside, found = False, []
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
+    try:
+        _, body = netlist.subcircuit(text, name, shown(path))
+    except netlist.NetlistError as error:
+        raise DatasheetError(str(error)) from None
+    found = []
+    for line, words in netlist.element_lines(body):
+        if words[0][0] not in "Mm":
             continue
-        if words[0].upper() == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == name
-            continue
-        if words[0].upper() == ".ENDS":
-            if inside:
-                return found
-            continue
-        if inside and words[0][0] in "Mm":
-            if len(words) < 6:
-                raise DatasheetError(f"{shown(path)}: cannot read the device line {line.strip()!r}")
-            where = f"{shown(path)} {words[0]}"
-            parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in parameters:
-                raise DatasheetError(f"{where} has no width")
-            count = int(spice_number(parameters.get("m", "1"), where))
-            found.append(Device(words[1], words[2], words[3], words[5], count,
-                                count * spice_number(parameters["w"], where) / 1e-6))
-    raise DatasheetError(f"{shown(path)} has no complete .SUBCKT {name}")
+        if len(words) < 6:
+            raise DatasheetError(f"{shown(path)}: cannot read the device line {line.strip()!r}")
+        where = f"{shown(path)} {words[0]}"
+        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in parameters:
+            raise DatasheetError(f"{where} has no width")
+        try:
+            count, width = int(netlist.number(parameters.get("m", "1"))), netlist.number(parameters["w"])
+        except netlist.NetlistError as error:
+            raise DatasheetError(f"{where}: {error}") from None
+        found.append(Device(words[1], words[2], words[3], words[5], count, count * width / 1e-6))
+    return found
 
 
 def output_stage_um(found, output):

@@ -6,6 +6,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ubex.netlist import NetlistError as HandCalcError
+from ubex.netlist import element_lines, logical_lines, subcircuit
+from ubex.netlist import number as spice_number
+
 ROOT = Path(__file__).resolve().parent.parent
 EPSILON_0 = 8.8541878176e-12  # F/m, the value the PSP source uses
 MICRON = 1e-6  # PSP's LEN and WEN
@@ -22,23 +26,7 @@ GEOMETRY = ("swgeo", "lvaro", "lvarl", "lvarw", "wvaro", "wvarl", "wvarw", "lap"
 OXIDE = ("epsroxo", "toxo", "toxovo", "lov", "cfrw", "cgbovl", "swjunasym")
 DRAIN_SIDE = ("toxovdo", "lovd", "cfrdw")
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
-
-
-class HandCalcError(ValueError):
-    pass
-
-
-def spice_number(text):
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise HandCalcError(f"not a number: {text!r}")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SCALE[match.group(2).lower()]
-    return value
 
 
 def evaluate(expression, names, where):
@@ -183,17 +171,6 @@ class Oxide:
         return {device: model.figures() for device, model in self.devices.items()}
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_text(path):
     try:
         return Path(path).read_text()
@@ -297,29 +274,6 @@ def read_oxide(models=None, corner="mos_tt", pre_layout=1):
 
 
 # NETLISTS
-
-def subcircuit(text, cell, kind):
-    lines = logical_lines(text)
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-            body = []
-            for inner in lines[i + 1:]:
-                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
-                    return ports, body
-                body.append(inner)
-            raise HandCalcError(f"{kind}: .SUBCKT {cell} has no .ENDS")
-    raise HandCalcError(f"{kind}: no .SUBCKT {cell}")
-
-
-def element_lines(body):
-    for line in body:
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("."):
-            continue
-        yield line, words
-
 
 def devices_on_gate(cdl_text, cell, pin):
     ports, body = subcircuit(cdl_text, cell, "schematic")
