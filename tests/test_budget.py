@@ -1,3 +1,5 @@
+import pytest
+
 from ubex import characterise
 
 # Cell characterisation budget of the plan: about 1,500 short transients for the library at two corners
@@ -6,6 +8,9 @@ PLAN_TRANSIENTS = 1500
 # Input pins of every planned cell with logic
 PLANNED_INPUTS = {"C2": 2, "C2R": 3, "C2P1": 2, "MUTEX2": 2, "DLYM4": 1, "INV_X2": 1,
                   "LSUP_TSCC": 1, "LSUP_TSCC_CL": 1, "LSUP_WCM": 1, "LSUP_SWCM": 1, "LSDN": 1}
+
+# Cells with logic that are drawn now
+BUILT = ["C2", "LSUP_TSCC", "LSDN"]
 
 
 def per_input():
@@ -16,10 +21,18 @@ def per_input():
 
 def test_library_now_within_its_share():
     corners = characterise.corners()
-    runs, transients = characterise.count(["TAP", "C2"], corners)
-    share = PLAN_TRANSIENTS * PLANNED_INPUTS["C2"] / sum(PLANNED_INPUTS.values())
+    runs, transients = characterise.count(["TAP", *BUILT], corners)
+    share = PLAN_TRANSIENTS * sum(PLANNED_INPUTS[name] for name in BUILT) / sum(PLANNED_INPUTS.values())
     assert transients <= share
     assert runs <= transients
+
+
+@pytest.mark.parametrize("name", ["LSUP_TSCC", "LSDN"])
+def test_level_shifter_costs_one_input(name):
+    corners = characterise.corners()
+    runs, transients = characterise.count([name], corners)
+    assert transients == per_input() * PLANNED_INPUTS[name] * len(corners) == 50
+    assert runs == 14
 
 
 def test_planned_library_within_budget():

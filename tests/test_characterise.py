@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ubex import characterise
+from ubex import characterise, logic
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -54,15 +54,15 @@ TIMES = np.linspace(0.0, 4e-9, 401)
 def test_edge_times_of_a_rise():
     volts = ramp(TIMES, 1e-9, 2e-9, 0.0, 1.2)
     point, slew = characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.5e-9, 3e-9)
-    assert point == pytest.approx(1.5e-9, rel=1e-9)
-    assert slew == pytest.approx(0.6e-9, rel=1e-9)
+    assert point == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+    assert slew == pytest.approx(0.6e-9, rel=1e-9, abs=0)
 
 
 def test_edge_times_of_a_fall_on_raised_rails():
     volts = ramp(TIMES, 1e-9, 1.25e-9, 3.3, 0.3)
     point, slew = characterise.edge_times(TIMES, volts, (0.3, 3.3), 0, 0.5e-9, 3e-9)
-    assert point == pytest.approx(1.125e-9, rel=1e-9)
-    assert slew == pytest.approx(0.15e-9, rel=1e-9)
+    assert point == pytest.approx(1.125e-9, rel=1e-9, abs=0)
+    assert slew == pytest.approx(0.15e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rails, edge, start_level, end_level", [
@@ -78,8 +78,8 @@ def test_edge_times_on_the_wrong_edge_fails(rails, edge, start_level, end_level)
 def test_edge_times_keeps_to_its_window():
     volts = ramp(TIMES, 1e-9, 2e-9, 0.0, 1.2) - ramp(TIMES, 3e-9, 3.2e-9, 0.0, 1.2) + ramp(TIMES, 3.5e-9, 3.6e-9, 0.0, 1.2)
     point, slew = characterise.edge_times(TIMES, volts, (0.0, 1.2), 1, 0.0, 3e-9)
-    assert point == pytest.approx(1.5e-9, rel=1e-9)
-    assert slew == pytest.approx(0.6e-9, rel=1e-9)
+    assert point == pytest.approx(1.5e-9, rel=1e-9, abs=0)
+    assert slew == pytest.approx(0.6e-9, rel=1e-9, abs=0)
 
 
 def test_edge_times_of_a_glitch_fails():
@@ -109,17 +109,17 @@ PULSE_AMPERES = np.array([1, 1, 3, 1, 1, 1, 1, 1, 1, 1, 4], float) * 1e-3
 
 
 def test_charge_of_a_pulse_without_the_standing_current():
-    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10e-9) == pytest.approx(2e-12, rel=1e-9)
+    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10e-9) == pytest.approx(2e-12, rel=1e-9, abs=0)
 
 
 def test_charge_leaves_out_the_point_at_the_window_end():
     with_end = characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10.5e-9)
     assert abs(with_end - 2e-12) > 1e-12
-    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10e-9) == pytest.approx(2e-12, rel=1e-9)
+    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 0.0, 10e-9) == pytest.approx(2e-12, rel=1e-9, abs=0)
 
 
 def test_charge_of_a_late_window():
-    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 2e-9, 10e-9) == pytest.approx(1e-12, rel=1e-9)
+    assert characterise.charge(PULSE_TIMES, PULSE_AMPERES, 2e-9, 10e-9) == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 def test_charge_of_an_empty_window_fails():
@@ -179,18 +179,18 @@ def test_combine_takes_the_slower_side_state(order):
     figures = characterise.combine("C2", results(order))
     expected = [[1e-10 * (1 + slew + 0.1 * load) for load in range(5)] for slew in range(5)]
     rise = figures["tables"]["A>Y:1"]
-    assert np.array(rise["delay"]) == pytest.approx(np.array(expected), rel=1e-12)
-    assert np.array(rise["slew"]) == pytest.approx(np.array(expected) / 2, rel=1e-12)
-    assert np.array(rise["energy:VDD"]) == pytest.approx(np.array(expected) * 2e-4, rel=1e-12)
+    assert np.array(rise["delay"]) == pytest.approx(np.array(expected), rel=1e-12, abs=0)
+    assert np.array(rise["slew"]) == pytest.approx(np.array(expected) / 2, rel=1e-12, abs=0)
+    assert np.array(rise["energy:VDD"]) == pytest.approx(np.array(expected) * 2e-4, rel=1e-12, abs=0)
     assert figures["tables"]["A>Y:0"]["delay"] == [[3e-10] * 5] * 5
 
 
 def test_combine_quiet_energy_and_capacitance():
     figures = characterise.combine("C2", results())
-    assert figures["quiet"]["A:1:VDD"] == pytest.approx([1e-15, 2e-15, 3e-15, 4e-15, 5e-15])
-    assert figures["quiet"]["A:0:VDD"] == pytest.approx([-2e-15] * 5)
-    assert figures["capacitance"]["A"]["1"] == pytest.approx(6e-15)
-    assert figures["capacitance"]["A"]["0"] == pytest.approx(6e-15)
+    assert figures["quiet"]["A:1:VDD"] == pytest.approx([1e-15, 2e-15, 3e-15, 4e-15, 5e-15], rel=1e-9, abs=0)
+    assert figures["quiet"]["A:0:VDD"] == pytest.approx([-2e-15] * 5, rel=1e-9, abs=0)
+    assert figures["capacitance"]["A"]["1"] == pytest.approx(6e-15, rel=1e-9, abs=0)
+    assert figures["capacitance"]["A"]["0"] == pytest.approx(6e-15, rel=1e-9, abs=0)
 
 
 def test_combine_with_a_point_no_run_measured_fails():
@@ -360,6 +360,169 @@ def test_c2_job_against_a_second_simulation(tmp_path):
     assert lightest[0]["state"] == [1, 0]
 
     second = second_simulation(tmp_path / "second")
-    assert lightest[1]["delay"] == pytest.approx(second["rise_delay"], rel=0.02)
-    assert lightest[0]["delay"] == pytest.approx(second["fall_delay"], rel=0.02)
-    assert lightest[1]["slew"] == pytest.approx(second["rise_slew"], rel=0.02)
+    assert lightest[1]["delay"] == pytest.approx(second["rise_delay"], rel=0.02, abs=0)
+    assert lightest[0]["delay"] == pytest.approx(second["fall_delay"], rel=0.02, abs=0)
+    assert lightest[1]["slew"] == pytest.approx(second["rise_slew"], rel=0.02, abs=0)
+
+
+# TWO SUPPLIES
+
+UP = characterise.Corner("up", "tt", 1.2, 25.0, params=(("vddh", 3.3),))
+DOWN = characterise.Corner("down", "tt", 3.3, 25.0, params=(("vddh", 1.2),))
+SHIFTERS = {"LSUP_TSCC": CASES / "LSUP_TSCC.spice", "LSDN": CASES / "LSDN.spice"}
+
+
+def shifter(name):
+    return logic.load(ROOT / f"cells/{name}/{name}.toml", name)
+
+
+@pytest.mark.parametrize("name, pin, typ, slow", [
+    ("LSUP_TSCC", "A", (0.0, 1.2), (0.0, 1.08)),
+    ("LSUP_TSCC", "Y", (0.0, 3.3), (0.0, 3.0)),
+    ("LSDN", "A", (0.0, 3.3), (0.0, 3.0)),
+    ("LSDN", "Y", (0.0, 1.2), (0.0, 1.08)),
+])
+def test_swing_of_each_pin_at_both_corners(name, pin, typ, slow):
+    found = {corner.name: corner for corner in characterise.corners()}
+    assert characterise.swing_volts(shifter(name), found["typ"], pin) == typ
+    assert characterise.swing_volts(shifter(name), found["slow"], pin) == slow
+
+
+def test_level_that_the_corner_does_not_give_fails():
+    bare = characterise.Corner("bare", "tt", 1.2, 25.0)
+    with pytest.raises(characterise.CharacteriseError,
+                       match="LSDN: pin A swings from VSS to VDDH, and the corner bare gives no voltage for supply VDDH"):
+        characterise.swing_volts(shifter("LSDN"), bare, "A")
+    with pytest.raises(characterise.CharacteriseError, match="corner bare gives no voltage for supply VDDH"):
+        characterise.plan_jobs("LSDN", bare, SHIFTERS["LSDN"])
+
+
+def test_level_at_or_below_ground_fails():
+    flat = characterise.Corner("flat", "tt", 1.2, 25.0, params=(("vddh", 0.0),))
+    with pytest.raises(characterise.CharacteriseError, match="LSDN: pin A swings from VSS to VDDH, and at corner flat VDDH is not above VSS"):
+        characterise.swing_volts(shifter("LSDN"), flat, "A")
+
+
+def test_step_follows_the_cells_own_settling():
+    c2 = logic.load(ROOT / "cells/C2/C2.toml", "C2")
+    assert characterise.step_ns(c2, 0.6, 0.15) == pytest.approx(1.0 + 1.5 + 25.0 * 0.15, rel=1e-12, abs=0)
+    assert characterise.step_ns(shifter("LSUP_TSCC"), 0.6, 0.15) == pytest.approx(1.0 + 6.0 + 120.0 * 0.15, rel=1e-12, abs=0)
+    assert characterise.step_ns(shifter("LSDN"), 0.6, 0.15) == characterise.step_ns(c2, 0.6, 0.15)
+
+
+def test_down_shifter_deck_drives_its_input_to_vddh():
+    cell = shifter("LSDN")
+    initial, events = logic.plan(cell, "A")
+    text, _ = characterise.deck(characterise.Job("LSDN", UP, "A", 1, SHIFTERS["LSDN"].resolve()), cell, initial, events)
+    assert "vvdd vdd 0 1.2" in text.splitlines()
+    assert "vvss vss 0 0" in text.splitlines()
+    assert "vvddh" not in text
+    ramp = re.search(r"(?m)^va a 0 pwl\((.*)\)$", text).group(1).split()
+    assert sorted(set(ramp[1::2]), key=float) == ["0", "3.3"]
+
+
+def test_up_shifter_deck_has_both_supplies():
+    cell = shifter("LSUP_TSCC")
+    initial, events = logic.plan(cell, "A")
+    text, _ = characterise.deck(characterise.Job("LSUP_TSCC", UP, "A", 1, SHIFTERS["LSUP_TSCC"].resolve()), cell, initial, events)
+    assert {"vvdd vdd 0 1.2", "vvddh vddh 0 3.3", "vvss vss 0 0"} <= set(text.splitlines())
+    ramp = re.search(r"(?m)^va a 0 pwl\((.*)\)$", text).group(1).split()
+    assert sorted(set(ramp[1::2]), key=float) == ["0", "1.2"]
+    assert "i(vvddh)" in text
+
+
+def test_down_shifter_leakage_holds_its_input_at_vddh():
+    cell = shifter("LSDN")
+    states = list(logic.reachable(cell))
+    assert [state.vector for state in states] == [(0,), (1,)]
+    text = characterise.leakage_deck(cell, UP, SHIFTERS["LSDN"].resolve(), states, nodeset=".nodeset v(s0_y)=0")
+    assert {"v0_a s0_a 0 0", "v1_a s1_a 0 3.3"} <= set(text.splitlines())
+    assert "let power1_vdd = (-v(s1_vdd) * i(v1_vdd)) + (-v(s1_a) * i(v1_a))" in text
+
+
+def triangle(clock, centre, charge, width=100e-12):
+    """Current of a triangle pulse that carries charge, centred at centre."""
+    return np.interp(clock, [centre - width / 2, centre, centre + width / 2], [0.0, 2 * charge / width, 0.0])
+
+
+def buffer_waves(cell, corner, timing, events, charges, pin_charge, delay, standing=2e-6):
+    """Waves of a buffer from A to Y: the output ramps delay after each input edge and each supply
+    delivers its charge of that edge there, on top of a standing current."""
+    times, ramps, end = timing
+    clock = np.arange(0.0, end * 1e-9, 1e-12)
+    initial = logic.start(cell)
+    points = characterise.sources(cell, corner, initial, events, times, ramps)["A"]
+    low, high = characterise.swing_volts(cell, corner, "Y")
+    output = [(0.0, low)]
+    supplies = {supply: np.full(len(clock), -standing) for supply in characterise.powers(cell)}
+    source = np.zeros(len(clock))
+    for (_, level, _), middle, ramp in zip(events, times, ramps):
+        crossing = middle * 1e-9 + delay
+        output += [(crossing - 25e-12, high if not level else low), (crossing + 25e-12, high if level else low)]
+        for supply, edges in charges.items():
+            supplies[supply] -= triangle(clock, crossing, edges[level])
+        source -= triangle(clock, middle * 1e-9, pin_charge, width=ramp * 1e-9)
+    waves = {"time": clock, "v(a)": np.interp(clock, [at * 1e-9 for at, _ in points], [volts for _, volts in points]),
+             "v(y)": np.interp(clock, *zip(*output)), "i(va)": source}
+    waves |= {f"i(v{supply.lower()})": current for supply, current in supplies.items()}
+    return waves
+
+
+@pytest.mark.parametrize("corner", [UP, DOWN], ids=["vddh_above_vdd", "vddh_below_vdd"])
+@pytest.mark.parametrize("name", ["LSUP_TSCC", "LSDN"])
+def test_energy_is_booked_to_each_supply(name, corner):
+    cell = shifter(name)
+    initial, events = logic.plan(cell, "A")
+    timing = characterise.schedule(cell, events, characterise.SLEWS_NS[0], "A")
+    charges = {"VDD": {1: 5e-15, 0: 6e-15}, "VDDH": {1: 50e-15, 0: 40e-15}}
+    charges = {supply: edges for supply, edges in charges.items() if supply in cell.supplies}
+    load_pf = 0.01
+    waves = buffer_waves(cell, corner, timing, events, charges, 8e-15, 150e-12)
+    job = characterise.Job(name, corner, "A", 0, Path("unused.spice"))
+    found = characterise.measure(job, cell, initial, events, timing, waves, load_pf)
+
+    volts = {supply: corner.supply(supply) for supply in charges}
+    output_supply = cell.related("Y", "power")
+    arcs = {arc["edge"]: arc for arc in found["arcs"]}
+    assert set(arcs) == {0, 1}
+    for edge, arc in arcs.items():
+        expected = {supply: volts[supply] * edges[edge] for supply, edges in charges.items()}
+        if edge:
+            expected[output_supply] -= load_pf * 1e-12 * volts[output_supply] ** 2
+        assert set(arc["energy"]) == set(expected)
+        for supply in expected:
+            assert arc["energy"][supply] == pytest.approx(expected[supply], rel=1e-3, abs=0), (edge, supply)
+        assert arc["delay"] == pytest.approx(150e-12, rel=1e-3, abs=0)
+    swing = corner.supply(cell.swing("A")[1])
+    assert [item["farads"] for item in found["capacitance"]] == pytest.approx([8e-15 / swing] * 2, rel=1e-3, abs=0)
+
+
+# TWO SUPPLIES IN NGSPICE
+
+@pytest.mark.slow
+def test_up_shifter_job_on_its_schematic(tmp_path):
+    typ = next(corner for corner in characterise.corners() if corner.name == "typ")
+    result = characterise.run_job(characterise.Job("LSUP_TSCC", typ, "A", 0, SHIFTERS["LSUP_TSCC"].resolve()), tmp_path / "job")
+    lightest = {arc["edge"]: arc for arc in result["loads"][0]["arcs"]}
+    assert set(lightest) == {0, 1}
+    for arc in lightest.values():
+        assert 0.1e-9 < arc["delay"] < 2e-9
+        assert arc["energy"]["VDDH"] > 5 * abs(arc["energy"]["VDD"])
+    assert 1e-15 < result["loads"][0]["capacitance"][0]["farads"] < 20e-15
+
+    leakage = characterise.run_leakage("LSUP_TSCC", typ, SHIFTERS["LSUP_TSCC"].resolve(), tmp_path / "leakage")["leakage"]
+    assert set(leakage) == {"!A&!Y", "A&Y"}
+    assert all(set(watts) == {"VDD", "VDDH"} for watts in leakage.values())
+
+
+@pytest.mark.slow
+def test_down_shifter_job_on_its_schematic(tmp_path):
+    typ = next(corner for corner in characterise.corners() if corner.name == "typ")
+    result = characterise.run_job(characterise.Job("LSDN", typ, "A", 0, SHIFTERS["LSDN"].resolve()), tmp_path / "job")
+    lightest = {arc["edge"]: arc for arc in result["loads"][0]["arcs"]}
+    assert set(lightest) == {0, 1}
+    assert all(0 < arc["delay"] < 2e-9 for arc in lightest.values())
+    assert all(set(arc["energy"]) == {"VDD"} for arc in lightest.values())
+    assert 1e-15 < result["loads"][0]["capacitance"][0]["farads"] < 20e-15
+    deck = (tmp_path / "job" / "run.sp").read_text()
+    assert re.search(r"(?m)^va a 0 pwl\(.* 3\.3 ", deck)

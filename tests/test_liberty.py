@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ubex import characterise, liberty
+from ubex import characterise, liberty, libread
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = characterise.Corner("typ", "tt", 1.2, 25.0, params=(("vddh", 3.3),))
@@ -225,3 +226,155 @@ def test_opensta_reads_the_library(tmp_path):
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
     assert "cells 2" in output, output
+
+
+# TWO SUPPLIES
+
+SLOW = characterise.Corner("slow", "ss", 1.08, 125.0, "wcs", "wcs", params=(("vddh", 3.0),))
+AREAS |= {"LSUP_TSCC": 20.16, "LSDN": 10.08}
+SHIFTERS = ("LSUP_TSCC", "LSDN")
+
+
+def shifter_figures(name, corner=CORNER):
+    return json.loads(((CASES if corner.name == "typ" else CASES / corner.name) / f"{name}.json").read_text())
+
+
+def write_shifters(tmp_path, names=("TAP", "C2", *SHIFTERS), corner=CORNER, changed=None):
+    """The library of these cells from the case figures, with changed[name] in place of a cell's own."""
+    folder = tmp_path / "char" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        if name == "C2":
+            (folder / "C2.json").write_text(json.dumps(figures()))
+        elif name != "TAP":
+            (folder / f"{name}.json").write_text(json.dumps((changed or {}).get(name) or shifter_figures(name, corner)))
+    out = tmp_path / "lib" / f"ubex_{corner.name}.lib"
+    liberty.write(corner, list(names), tmp_path / "char", out, area=AREAS.__getitem__)
+    return out
+
+
+@pytest.fixture
+def shifted(tmp_path):
+    return parse_liberty(write_shifters(tmp_path).read_text())
+
+
+@pytest.mark.parametrize("corner, vddh", [(CORNER, 3.3), (SLOW, 3.0)])
+def test_voltage_map_of_two_supplies(tmp_path, corner, vddh):
+    library = parse_liberty(write_shifters(tmp_path, ("TAP", *SHIFTERS), corner).read_text())
+    assert library.get_attributes("voltage_map") == [["VDD", corner.vdd], ["VDDH", vddh], ["VSS", 0]]
+
+
+def test_input_level_alone_adds_to_the_voltage_map(tmp_path):
+    library = parse_liberty(write_shifters(tmp_path, ("TAP", "LSDN")).read_text())
+    assert library.get_attributes("voltage_map") == [["VDD", 1.2], ["VDDH", 3.3], ["VSS", 0]]
+
+
+def test_corner_without_the_input_level_fails(tmp_path):
+    bare = characterise.Corner("typ", "tt", 1.2, 25.0)
+    with pytest.raises(characterise.CharacteriseError, match="corner typ gives no voltage for supply VDDH"):
+        write_shifters(tmp_path, ("TAP", "LSDN"), bare)
+
+
+def pins(cell):
+    return {pin.args[0]: pin for pin in cell.get_groups("pin")}
+
+
+def test_up_shifter_rails(shifted):
+    cell = shifted.get_group("cell", "LSUP_TSCC")
+    pg_pins = {group.args[0]: (group["voltage_name"], group["pg_type"]) for group in cell.get_groups("pg_pin")}
+    assert pg_pins == {"VDD": ("VDD", "primary_power"), "VDDH": ("VDDH", "primary_power"), "VSS": ("VSS", "primary_ground")}
+    found = pins(cell)
+    assert (found["A"]["related_power_pin"], found["A"]["related_ground_pin"]) == ("VDD", "VSS")
+    assert (found["Y"]["related_power_pin"], found["Y"]["related_ground_pin"]) == ("VDDH", "VSS")
+    assert found["A"].get_attributes("input_signal_level") == []
+    assert (cell["is_level_shifter"], cell["level_shifter_type"], found["A"]["level_shifter_data_pin"]) == ("true", "LH", "true")
+
+
+def test_down_shifter_rails(shifted):
+    cell = shifted.get_group("cell", "LSDN")
+    assert [group.args[0] for group in cell.get_groups("pg_pin")] == ["VDD", "VSS"]
+    found = pins(cell)
+    assert (found["A"]["related_power_pin"], found["A"]["input_signal_level"]) == ("VDD", "VDDH")
+    assert found["Y"]["related_power_pin"] == "VDD"
+    assert (cell["is_level_shifter"], cell["level_shifter_type"], found["A"]["level_shifter_data_pin"]) == ("true", "HL", "true")
+
+
+def test_single_supply_cell_has_no_level_attributes(shifted):
+    cell = shifted.get_group("cell", "C2")
+    assert cell.get_attributes("is_level_shifter") == []
+    for pin in cell.get_groups("pin"):
+        assert pin.get_attributes("input_signal_level") == pin.get_attributes("level_shifter_data_pin") == []
+
+
+def test_up_shifter_energy_from_each_supply(shifted):
+    expected = shifter_figures("LSUP_TSCC")["tables"]
+    powers = {group["related_pg_pin"]: group for group in pins(shifted.get_group("cell", "LSUP_TSCC"))["Y"].get_groups("internal_power")}
+    assert set(powers) == {"VDD", "VDDH"}
+    for supply, group in powers.items():
+        assert group["related_pin"] == "A"
+        assert values(group, "rise_power") == pytest.approx(np.array(expected["A>Y:1"][f"energy:{supply}"]) * 1e12, rel=1e-5, abs=0)
+        assert values(group, "fall_power") == pytest.approx(np.array(expected["A>Y:0"][f"energy:{supply}"]) * 1e12, rel=1e-5, abs=0)
+    assert values(powers["VDDH"], "rise_power")[0, 0] == pytest.approx(0.193)
+    assert values(powers["VDD"], "rise_power")[0, 0] == pytest.approx(-0.00108)
+
+
+def test_up_shifter_leakage_from_each_supply(shifted):
+    cell = shifted.get_group("cell", "LSUP_TSCC")
+    found = {(group["when"].value, group["related_pg_pin"]): group["value"] for group in cell.get_groups("leakage_power")}
+    assert found == {("!A&!Y", "VDD"): 40.7, ("!A&!Y", "VDDH"): 2.06, ("A&Y", "VDD"): 79.5, ("A&Y", "VDDH"): 2.06}
+    assert cell["cell_leakage_power"] == pytest.approx((40.7 + 2.06 + 79.5 + 2.06) / 2, rel=1e-5)
+
+
+def test_down_shifter_capacitance_over_its_own_swing(shifted):
+    assert pins(shifted.get_group("cell", "LSDN"))["A"]["capacitance"] == pytest.approx(0.00321, rel=1e-5)
+
+
+def test_up_shifter_without_its_vddh_energy_fails(tmp_path):
+    found = shifter_figures("LSUP_TSCC")
+    del found["tables"]["A>Y:0"]["energy:VDDH"]
+    with pytest.raises(liberty.LibertyError, match="LSUP_TSCC: the tables of A>Y:0 lack energy:VDDH"):
+        write_shifters(tmp_path, changed={"LSUP_TSCC": found})
+
+
+def test_up_shifter_without_its_vddh_leakage_fails(tmp_path):
+    found = shifter_figures("LSUP_TSCC")
+    del found["leakage"]["A&Y"]["VDDH"]
+    with pytest.raises(liberty.LibertyError, match=r"the leakage of A&Y is given for \['VDD'\], not for \['VDD', 'VDDH'\]"):
+        write_shifters(tmp_path, changed={"LSUP_TSCC": found})
+
+
+def test_two_supply_tables_read_back_by_libread(tmp_path):
+    library = libread.read_library(write_shifters(tmp_path))
+    for name in SHIFTERS:
+        expected = shifter_figures(name)["tables"]
+        output = next(pin for pin in library.cell(name).get_groups("pin") if pin.args[0] == "Y")
+        timing = output.get_groups("timing")[0]
+        for kind, key in (("cell_rise", "A>Y:1"), ("cell_fall", "A>Y:0")):
+            grid = libread.table(library, timing.get_groups(kind)[0], f"{name} {kind}")
+            assert grid.at(0.25, 0.02) == pytest.approx(1e9 * expected[key]["delay"][2][2], rel=1e-5)
+        vddh = [group for group in output.get_groups("internal_power") if libread.text(group["related_pg_pin"]) == "VDDH"]
+        assert len(vddh) == (name == "LSUP_TSCC")
+        for group in vddh:
+            grid = libread.table(library, group.get_groups("rise_power")[0], f"{name} rise_power")
+            assert grid.at(0.6, 0.06) == pytest.approx(1e12 * expected["A>Y:1"]["energy:VDDH"][3][3], rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", [CORNER, SLOW], ids=["typ", "slow"])
+def test_opensta_and_yosys_read_the_two_supply_library(tmp_path, corner):
+    names = ("TAP", "C2", *SHIFTERS) if corner.name == "typ" else ("TAP", *SHIFTERS)
+    path = write_shifters(tmp_path, names, corner)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells ubex_{corner.name}/*]]\"\n"
+                      f"report_lib_cell ubex_{corner.name}/LSUP_TSCC\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert f"cells {len(names)}" in output, output
+    assert re.search(r"(?m)^ VDDH power$", output), output
+
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert f"Imported {len(names)} cell types from liberty file." in output, output

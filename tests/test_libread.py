@@ -20,11 +20,11 @@ def cell_table(library, cell, kind="cell_rise"):
 
 # LIBRARY
 def test_units_in_seconds_and_farads(library):
-    assert library.time == pytest.approx(1e-9, rel=1e-12)
-    assert library.capacitance == pytest.approx(1e-12, rel=1e-12)
+    assert library.time == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert library.capacitance == pytest.approx(1e-12, rel=1e-12, abs=0)
     other = libread.read_library(CASES / "picoseconds.lib")
-    assert other.time == pytest.approx(1e-12, rel=1e-12)
-    assert other.capacitance == pytest.approx(1e-15, rel=1e-12)
+    assert other.time == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert other.capacitance == pytest.approx(1e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [

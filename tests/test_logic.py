@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -169,3 +170,70 @@ def test_unreadable_description_fails(tmp_path):
     path.write_text("[supplies\nVDD = primary_power\n")
     with pytest.raises(logic.LogicError, match="not readable TOML"):
         logic.load(path, "BROKEN")
+
+
+# LEVEL SHIFTERS
+
+def shifter(name):
+    return logic.load(ROOT / f"cells/{name}/{name}.toml", name)
+
+
+def test_up_shifter_pins_swing_on_their_own_supplies():
+    cell = shifter("LSUP_TSCC")
+    assert cell.supplies == {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_ground"}
+    assert cell.swing("A") == ("VSS", "VDD")
+    assert cell.swing("Y") == ("VSS", "VDDH")
+    assert cell.levels == []
+    assert cell.level_shifter == "LH"
+    assert logic.arcs(cell) == {("A", "Y"): "positive_unate"}
+
+
+def test_down_shifter_input_level_is_read_from_the_description():
+    cell = shifter("LSDN")
+    assert cell.supplies == {"VDD": "primary_power", "VSS": "primary_ground"}
+    assert cell.related("A", "power") == "VDD"
+    assert cell.swing("A") == ("VSS", "VDDH")
+    assert cell.swing("Y") == ("VSS", "VDD")
+    assert cell.levels == ["VDDH"]
+    assert cell.level_shifter == "HL"
+    assert logic.arcs(cell) == {("A", "Y"): "positive_unate"}
+
+
+def test_settling_of_the_up_shifter():
+    assert shifter("LSUP_TSCC").settling == {"settle_ns": 6.0, "settle_ns_per_pf": 120.0}
+    assert c2().settling == {}
+
+
+def down_shifter(**changes):
+    with open(ROOT / "cells/LSDN/LSDN.toml", "rb") as handle:
+        data = tomllib.load(handle)
+    for key, value in changes.items():
+        if key in ("A", "Y"):
+            data["pins"][key] = value
+        else:
+            data[key] = value
+    return logic.describe("LSDN", data)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"A": {"direction": "input", "level": ""}}, "pin A has level '', which is not the name of a supply"),
+    ({"A": {"direction": "input", "level": 3.3}}, "pin A has level 3.3, which is not the name of a supply"),
+    ({"A": {"direction": "input", "level": "VDD H"}}, "pin A has level 'VDD H', which is not the name"),
+    ({"A": {"direction": "input", "level": "VSS"}}, "pin A has level VSS, which is a ground"),
+    ({"Y": {"direction": "output", "function": "A", "level": "VDDH"}}, "output Y has a level"),
+    ({"level_shifter": "LHX"}, "level_shifter 'LHX' is not one of LH, HL"),
+    ({"characterise": {"settle_ns": 0}}, r"\[characterise\] settle_ns is 0, which is not a positive number"),
+    ({"characterise": {"settle_ns_per_pf": "70"}}, r"settle_ns_per_pf is '70', which is not a positive number"),
+    ({"characterise": {"settle_ns_per_pf": True}}, "settle_ns_per_pf is True"),
+    ({"characterise": {"settle_ps": 3}}, r"\[characterise\] has settle_ps, which is not one of settle_ns, settle_ns_per_pf"),
+], ids=["empty_level", "number_level", "spaced_level", "ground_level", "output_level", "unknown_shift",
+        "zero_settle", "text_settle", "boolean_settle", "unknown_settle"])
+def test_bad_shifter_description_fails(changes, message):
+    with pytest.raises(logic.LogicError, match=message):
+        down_shifter(**changes)
+
+
+def test_pin_without_a_level_swings_to_its_related_power():
+    cell = down_shifter(A={"direction": "input"})
+    assert cell.swing("A") == ("VSS", "VDD")
+    assert cell.levels == []

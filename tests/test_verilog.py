@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ubex import verilog
+from ubex import characterise, liberty, verilog
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "verilog"
@@ -174,3 +174,43 @@ def test_tap_view_compiles(library, tmp_path):
     top = tmp_path / "top.v"
     top.write_text("// Testbench placing one tap cell.\nmodule top;\n    TAP tap ();\n    initial $display(\"TAP placed\");\nendmodule\n")
     assert "TAP placed" in simulate(tmp_path, path, top)
+
+
+# LEVEL SHIFTERS
+SHIFTERS = ("LSUP_TSCC", "LSDN")
+
+
+@pytest.fixture
+def shifter_library(tmp_path):
+    """The typical library of the level shifters, written from the Liberty writer's case figures."""
+    cases = Path(__file__).parent / "cases" / "liberty"
+    folder = tmp_path / "char" / "typ"
+    folder.mkdir(parents=True)
+    for name in SHIFTERS:
+        shutil.copy(cases / f"{name}.json", folder)
+    path = tmp_path / "ubex_typ.lib"
+    corner = characterise.Corner("typ", "tt", 1.2, 25.0, params=(("vddh", 3.3),))
+    liberty.write(corner, list(SHIFTERS), tmp_path / "char", path, area=lambda name: 10.08)
+    return path
+
+
+def test_shifters_follow_their_input_after_the_liberty_delays(shifter_library, tmp_path):
+    library = verilog.read_library(shifter_library)
+    views, delays = [], {}
+    for name in SHIFTERS:
+        text = verilog.view(name, ROOT / f"cells/{name}/{name}.v", library, shifter_library)
+        assert text.splitlines()[1] == (ROOT / f"cells/{name}/{name}.v").read_text().splitlines()[0]
+        paths = re.findall(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text)
+        assert len(paths) == 1
+        delays[name] = tuple(map(float, paths[0]))
+        views.append(tmp_path / f"{name}.v")
+        views[-1].write_text(text)
+    assert delays["LSUP_TSCC"] == pytest.approx((0.570, 0.496), abs=0.0011)
+    assert delays["LSDN"] == pytest.approx((0.062, 0.426), abs=0.0011)
+
+    output = simulate(tmp_path, *views, CASES / "shifter_bench.v")
+    for name in SHIFTERS:
+        changes = [(level, float(at)) for level, at in re.findall(rf"CHANGE {name} Y=(\w) at ([\d.]+)", output)]
+        rise, fall = delays[name]
+        assert [level for level, _ in changes] == ["0", "1", "0"], output
+        assert [at for _, at in changes] == pytest.approx([fall, 10 + rise, 20 + fall], abs=0.0011), output

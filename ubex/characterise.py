@@ -157,6 +157,19 @@ def powers(cell):
     return [name for name, pg_type in cell.supplies.items() if pg_type == "primary_power"]
 
 
+def swing_volts(cell, corner, pin):
+    """(low, high) volts of a pin: an input between its own levels, an output between its related supplies."""
+    low, high = cell.swing(pin)
+    try:
+        volts = corner.supply(low), corner.supply(high)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell.name}: pin {pin} swings from {low} to {high}, and the {error}") from None
+    if volts[1] <= volts[0]:
+        raise CharacteriseError(f"{cell.name}: pin {pin} swings from {low} to {high}, and at corner {corner.name} "
+                                f"{high} is not above {low}")
+    return volts
+
+
 def settled(volts_at_end, rails, level):
     low, high = rails
     target = high if level else low
@@ -182,13 +195,15 @@ def ramp_ns(slew_ns):
     return slew_ns / (SLEW_UPPER - SLEW_LOWER)
 
 
-def step_ns(slew_ns, load_pf):
-    return ramp_ns(max(slew_ns, QUICK_NS)) + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+def step_ns(cell, slew_ns, load_pf):
+    settle = cell.settling.get("settle_ns", SETTLE_NS)
+    per_pf = cell.settling.get("settle_ns_per_pf", SETTLE_NS_PER_PF)
+    return ramp_ns(max(slew_ns, QUICK_NS)) + settle + per_pf * load_pf
 
 
 def schedule(cell, events, slew_ns, measured_pin):
     """(times of each event's 50 % point in ns, ramp of each in ns, end time) at the heaviest load."""
-    step = step_ns(slew_ns, LOADS_PF[-1])
+    step = step_ns(cell, slew_ns, LOADS_PF[-1])
     times = [FIRST_EVENT_NS + at * step for at in range(len(events))]
     ramps = [ramp_ns(slew_ns if pin == measured_pin else QUICK_NS) for pin, _, _ in events]
     return times, ramps, times[-1] + step
@@ -198,7 +213,7 @@ def sources(cell, corner, initial, events, times, ramps):
     """{input pin: PWL points (ns, volts)}."""
     found = {}
     for at, pin in enumerate(cell.inputs):
-        low, high = corner.supply(cell.related(pin, "ground")), corner.supply(cell.related(pin, "power"))
+        low, high = swing_volts(cell, corner, pin)
         level = initial.vector[at]
         points = [(0.0, high if level else low)]
         for (moved, after, _), middle, ramp in zip(events, times, ramps):
@@ -291,15 +306,15 @@ def measure(job, cell, initial, events, timing, waves, load_pf):
         shown = logic.outputs(cell, state)
         last = np.searchsorted(clock, finish, side="left") - 1
         for output, expected in shown.items():
-            rails = (corner.supply(cell.related(output, "ground")), corner.supply(cell.related(output, "power")))
-            if not settled(waves[f"v({node(output)})"][last], rails, expected):
+            if not settled(waves[f"v({node(output)})"][last], swing_volts(cell, corner, output), expected):
                 raise CharacteriseError(f"{job.label}: {output} has not settled to {expected} before event {at + 1} "
-                                        f"at load {load_pf} pF")
+                                        f"at load {load_pf} pF; [characterise] in the cell's description can lengthen "
+                                        f"settle_ns and settle_ns_per_pf")
         if change is None:
             continue
         energy = {supply: corner.supply(supply) * charge(clock, -waves[f"i(v{node(supply)})"], begin, finish)
                   for supply in powers(cell)}
-        pin_rails = (corner.supply(cell.related(pin, "ground")), corner.supply(cell.related(pin, "power")))
+        pin_rails = swing_volts(cell, corner, pin)
         pin_charge = charge(clock, -waves[f"i(v{node(pin)})"], begin, finish)
         found["capacitance"].append({"edge": level, "switched": bool(change.switched),
                                      "farads": abs(pin_charge) / (pin_rails[1] - pin_rails[0])})
@@ -308,12 +323,12 @@ def measure(job, cell, initial, events, timing, waves, load_pf):
             continue
         middle = times[at] * 1e-9
         for output, out_level in change.switched:
-            rails = (corner.supply(cell.related(output, "ground")), corner.supply(cell.related(output, "power")))
-            point, slew = edge_times(clock, waves[f"v({node(output)})"], rails, out_level, begin, finish)
+            low, high = swing_volts(cell, corner, output)
+            point, slew = edge_times(clock, waves[f"v({node(output)})"], (low, high), out_level, begin, finish)
             # The load's charge comes from the output's own supply on a rise.
             stored = dict(energy)
             if out_level:
-                stored[cell.related(output, "power")] -= load_pf * 1e-12 * (rails[1] - rails[0]) ** 2
+                stored[cell.related(output, "power")] -= load_pf * 1e-12 * (high - low) ** 2
             found["arcs"].append({"pin": pin, "output": output, "edge": out_level, "state": list(change.before.vector),
                                   "delay": point - middle, "slew": slew, "energy": stored})
     return found
@@ -358,12 +373,12 @@ def leakage_deck(cell, corner, netlist, states, paths=None, nodeset=""):
             walk[moved] += [(middle - QUICK_NS, levels[moved]), (middle + QUICK_NS, 1 - levels[moved])]
             levels[moved] = 1 - levels[moved]
         for pin in cell.inputs:
-            rails = (corner.supply(cell.related(pin, "ground")), corner.supply(cell.related(pin, "power")))
+            swing = swing_volts(cell, corner, pin)
             if paths:
-                pairs = " ".join(f"{time:.12g}n {rails[level]:.9g}" for time, level in walk[pin])
+                pairs = " ".join(f"{time:.12g}n {swing[level]:.9g}" for time, level in walk[pin])
                 lines.append(f"v{at}_{node(pin)} s{at}_{node(pin)} 0 pwl({pairs})")
             else:
-                lines.append(f"v{at}_{node(pin)} s{at}_{node(pin)} 0 {rails[dict(zip(cell.inputs, state.vector))[pin]]:.9g}")
+                lines.append(f"v{at}_{node(pin)} s{at}_{node(pin)} 0 {swing[dict(zip(cell.inputs, state.vector))[pin]]:.9g}")
         for supply in powers(cell):
             # Gate leakage that an input draws is booked to the input's own supply
             sourced = [supply, *(pin for pin in cell.inputs if cell.related(pin, "power") == supply)]
@@ -408,8 +423,7 @@ def run_leakage(name, corner, netlist, folder):
             raise CharacteriseError(f"{name}/{corner.name}: ngspice printed no leakage from {missing} in state {at}")
         for output_pin, level in logic.outputs(cell, state).items():
             volts = float(values[f"v(s{at}_{node(output_pin)})"])
-            rails = (corner.supply(cell.related(output_pin, "ground")), corner.supply(cell.related(output_pin, "power")))
-            if not settled(volts, rails, level):
+            if not settled(volts, swing_volts(cell, corner, output_pin), level):
                 raise CharacteriseError(f"{name}/{corner.name}: the operating point lost state {when_text(cell, state)} "
                                         f"({output_pin} at {volts:.3g} V)")
         found[when_text(cell, state)] = {supply: float(values[f"power{at}_{node(supply)}"]) for supply in powers(cell)}
@@ -422,6 +436,9 @@ def plan_jobs(name, corner, netlist):
     cell = logic.load(ROOT / f"cells/{name}/{name}.toml", name)
     if cell.physical:
         return []
+    # every pin's levels at this corner, before any run
+    for pin in cell.pins:
+        swing_volts(cell, corner, pin)
     pins = sorted({pin for pin, _ in logic.arcs(cell)}, key=cell.inputs.index)
     return [Job(name, corner, pin, slew, netlist) for pin in pins for slew in range(len(SLEWS_NS))]
 
@@ -441,7 +458,7 @@ def count(names, corner_list):
 def combine(cell, results):
     """Tables, capacitance and quiet energy of one cell at one corner from its job results."""
     tables, quiet, capacitance = {}, {}, {}
-    for result in results:
+    for result in sorted(results, key=lambda result: (result["pin"], result["slew"])):
         for load_at, figures in enumerate(result["loads"]):
             for arc in figures["arcs"]:
                 key = f"{arc['pin']}>{arc['output']}:{arc['edge']}"

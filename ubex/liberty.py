@@ -33,7 +33,7 @@ def table(kind, template, values, scale, indent):
     return [f"{pad}{kind} ({template}) {{", f"{pad}  values ( \\", ", \\\n".join(rows) + " \\", f"{pad}  );", f"{pad}}}"]
 
 
-def header(corner, supplies):
+def header(corner, voltages):
     slews = ", ".join(number(value) for value in characterise.SLEWS_NS)
     loads = ", ".join(number(value) for value in characterise.LOADS_PF)
     lines = [
@@ -67,7 +67,7 @@ def header(corner, supplies):
         "  default_cell_leakage_power : 0;",
         "  default_leakage_power_density : 0;",
     ]
-    lines += [f"  voltage_map ({name}, {number(corner.supply(name))});" for name in supplies]
+    lines += [f"  voltage_map ({name}, {number(corner.supply(name))});" for name in voltages]
     lines += [
         f"  operating_conditions ({corner.name}) {{",
         "    process : 1;",
@@ -138,6 +138,8 @@ def logic_cell(cell, area, figures):
     lines = [f"  cell ({name}) {{", f"    area : {number(area)};", f"    cell_leakage_power : {number(1e12 * sum(totals) / len(totals))};"]
     if cell.dont_use:
         lines.append("    dont_use : true;")
+    if cell.level_shifter:
+        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {cell.level_shifter};"]
     lines += pg_pins(cell)
     for when, watts in leakage.items():
         for supply in supplies:
@@ -154,8 +156,13 @@ def logic_cell(cell, area, figures):
         if rise is None or fall is None:
             raise LibertyError(f"{name}: the capacitance of {pin} lacks an edge")
         lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      related_power_pin : {cell.related(pin, 'power')};", f"      related_ground_pin : {cell.related(pin, 'ground')};",
-                  f"      capacitance : {number(1e12 * (rise + fall) / 2)};", f"      rise_capacitance : {number(1e12 * rise)};",
+                  f"      related_power_pin : {cell.related(pin, 'power')};", f"      related_ground_pin : {cell.related(pin, 'ground')};"]
+        level = cell.swing(pin)[1]
+        if level != cell.related(pin, "power"):
+            lines.append(f"      input_signal_level : {level};")
+        if cell.level_shifter:
+            lines.append("      level_shifter_data_pin : true;")
+        lines += [f"      capacitance : {number(1e12 * (rise + fall) / 2)};", f"      rise_capacitance : {number(1e12 * rise)};",
                   f"      fall_capacitance : {number(1e12 * fall)};", f"      max_transition : {number(characterise.SLEWS_NS[-1])};"]
         for supply in supplies:
             keys = [f"{pin}:{edge}:{supply}" for edge in (1, 0)]
@@ -204,8 +211,11 @@ def area_um2(name):
 
 def write(corner, names, char_folder, out_path, area=area_um2):
     cells = [logic.load(ROOT / f"cells/{name}/{name}.toml", name) for name in names]
-    supplies = list(dict.fromkeys(supply for cell in cells for supply in cell.supplies))
-    lines = header(corner, supplies)
+    kinds = {}
+    for cell in cells:
+        for name, pg_type in [*cell.supplies.items(), *((level, "level") for level in cell.levels)]:
+            kinds.setdefault(name, pg_type)
+    lines = header(corner, sorted(kinds, key=lambda name: kinds[name] == "primary_ground"))
     for cell in cells:
         if cell.physical:
             lines += physical_cell(cell, area(cell.name))

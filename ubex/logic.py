@@ -7,6 +7,9 @@ import tomllib
 
 DIRECTIONS = ("input", "output")
 PG_TYPES = ("primary_power", "primary_ground")
+SHIFTS = ("LH", "HL")
+SUPPLY_NAME = re.compile(r"[A-Za-z_]\w*")
+SETTLING = ("settle_ns", "settle_ns_per_pf")
 
 
 class LogicError(ValueError):
@@ -118,11 +121,13 @@ def evaluate(tree, levels):
 @dataclasses.dataclass
 class Cell:
     name: str
-    pins: dict                       # name: {direction, function or state_function, related_power, related_ground}
+    pins: dict                       # name: {direction, function or state_function, related_power, related_ground, level}
     supplies: dict                   # name: pg_type
     statetable: dict = None          # inputs, nodes, table rows
     physical: bool = False
     dont_use: bool = False
+    level_shifter: str = None        # LH or HL
+    settling: dict = dataclasses.field(default_factory=dict)    # settle_ns, settle_ns_per_pf
 
     @property
     def inputs(self):
@@ -141,6 +146,16 @@ class Cell:
         key = "related_power" if kind == "power" else "related_ground"
         wanted = "primary_power" if kind == "power" else "primary_ground"
         return entry.get(key) or next(name for name, pg in self.supplies.items() if pg == wanted)
+
+    def swing(self, pin):
+        """(low, high) supply names of the levels that the pin moves between."""
+        return self.related(pin, "ground"), self.pins[pin].get("level") or self.related(pin, "power")
+
+    @property
+    def levels(self):
+        """Names of the input levels that are not supplies of the cell."""
+        return list(dict.fromkeys(self.pins[pin]["level"] for pin in self.inputs
+                                  if "level" in self.pins[pin] and self.pins[pin]["level"] not in self.supplies))
 
 
 def load(path, name):
@@ -170,7 +185,25 @@ def describe(name, data):
         for key in ("related_power", "related_ground"):
             if key in entry and entry[key] not in supplies:
                 raise LogicError(f"{name}: pin {pin} names {key} {entry[key]}, which is not a supply")
-    cell = Cell(name, pins, supplies, data.get("statetable"), data.get("physical", False), data.get("dont_use", False))
+        if "level" in entry:
+            level = entry["level"]
+            if entry["direction"] != "input":
+                raise LogicError(f"{name}: output {pin} has a level; an output swings to its related_power")
+            if not isinstance(level, str) or not SUPPLY_NAME.fullmatch(level):
+                raise LogicError(f"{name}: pin {pin} has level {level!r}, which is not the name of a supply")
+            if supplies.get(level) == "primary_ground":
+                raise LogicError(f"{name}: pin {pin} has level {level}, which is a ground")
+    shift = data.get("level_shifter")
+    if shift is not None and shift not in SHIFTS:
+        raise LogicError(f"{name}: level_shifter {shift!r} is not one of {', '.join(SHIFTS)}")
+    settling = data.get("characterise", {})
+    for key, value in settling.items():
+        if key not in SETTLING:
+            raise LogicError(f"{name}: [characterise] has {key}, which is not one of {', '.join(SETTLING)}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LogicError(f"{name}: [characterise] {key} is {value!r}, which is not a positive number")
+    cell = Cell(name, pins, supplies, data.get("statetable"), data.get("physical", False), data.get("dont_use", False),
+                shift, settling)
     if cell.physical:
         if pins:
             raise LogicError(f"{name}: a physical cell has no signal pins")
