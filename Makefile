@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := TAP C2
+CELLS := TAP C2 LSUP_TSCC LSDN
 CORNERS := typ slow
 KLAYOUT_APP := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIGNOFF := signoff run signoff/ubex.toml
@@ -46,6 +46,13 @@ build/gds/TAP.gds: layout/tap.py tech/template.py ubex/draw.py | setup
 build/gds/C2.gds: layout/c2_lclayout.py tech/sg13g2_lclayout.py tech/template.py cells/C2/C2.cdl | setup
 	@mkdir -p $(@D)
 	$(PY) layout/c2_lclayout.py $@
+
+define shifter_rule
+build/gds/$(1).gds: layout/shifters.py cells/$(1)/$(1).cdl tech/template.py ubex/draw.py ubex/netlist.py
+	@mkdir -p $$(@D)
+	$$(KLAYOUT_APP) -r layout/shifters.py -rd cell=$(1) -rd out=$$@
+endef
+$(foreach c,LSUP_TSCC LSDN,$(eval $(call shifter_rule,$(c))))
 
 # VIEWS
 views: lef liberty verilog
