@@ -1,0 +1,256 @@
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ubex import netlist, shifter_sweep
+
+ROOT = Path(__file__).parent.parent
+
+
+def record(index, delay, energy, width=1.0):
+    return {"index": index, "delay": delay, "energy": energy, "width": width}
+
+
+def swings(*values):
+    return [{"corner": "slow", "vscale": 0.95, "hscale": 1.05, "temp": -40.0 + 10 * at, "swing_pct": value}
+            for at, value in enumerate(values)]
+
+
+def admit_by(table):
+    """An admission callback from {index: swings}, which counts what it was asked."""
+    asked = []
+
+    def admit(todo):
+        asked.extend(entry["index"] for entry in todo)
+        return {entry["index"]: shifter_sweep.admitted(table[entry["index"]]) for entry in todo}
+    return admit, asked
+
+
+# SELECTION
+
+def test_minimum_edp_is_chosen():
+    records = [record(0, 2e-10, 3e-14), record(1, 1e-10, 5e-14), record(2, 4e-10, 1e-14)]
+    admit, _ = admit_by({index: swings(100.0) for index in range(3)})
+    chosen, _ = shifter_sweep.choose(shifter_sweep.rank(records), admit, least=1)
+    assert chosen["index"] == 2
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unequal_edp_in_both_orders(order):
+    records = [record(0, 2e-10, 3e-14), record(1, 2e-10, 2e-14)]
+    ranked = shifter_sweep.rank([records[at] for at in order])
+    assert [entry["index"] for entry in ranked] == [1, 0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_equal_edp_goes_to_the_smaller_width_in_both_orders(order):
+    records = [record(0, 2e-10, 3e-14, width=5.0), record(1, 3e-10, 2e-14, width=4.0)]
+    ranked = shifter_sweep.rank([records[at] for at in order])
+    assert [entry["index"] for entry in ranked] == [1, 0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_equal_edp_and_width_go_to_grid_order_in_both_orders(order):
+    records = [record(3, 2e-10, 3e-14, width=4.0), record(7, 3e-10, 2e-14, width=4.0)]
+    ranked = shifter_sweep.rank([records[at] for at in order])
+    assert [entry["index"] for entry in ranked] == [3, 7]
+
+
+def test_edp_tie_is_at_three_figures():
+    tied = [record(0, 1e-10, 6.004e-14, width=5.0), record(1, 1e-10, 5.996e-14, width=4.0)]
+    assert [entry["index"] for entry in shifter_sweep.rank(tied)] == [1, 0]
+    apart = [record(0, 1e-10, 5.94e-14, width=5.0), record(1, 1e-10, 6.06e-14, width=4.0)]
+    assert [entry["index"] for entry in shifter_sweep.rank(apart)] == [0, 1]
+
+
+def test_a_point_just_under_the_swing_limit_is_rejected():
+    records = [record(0, 1e-10, 1e-14), record(1, 1e-10, 2e-14)]
+    admit, _ = admit_by({0: swings(100.0, 89.99, 100.0), 1: swings(90.0, 100.0)})
+    chosen, checked = shifter_sweep.choose(shifter_sweep.rank(records), admit, least=1)
+    assert chosen["index"] == 1
+    assert checked == {0: False, 1: True}
+
+
+def test_admission_is_lazy_in_edp_order():
+    records = [record(index, 1e-10, (index + 1) * 1e-14) for index in range(8)]
+    table = {index: swings(50.0) for index in range(8)} | {2: swings(95.0), 5: swings(99.0)}
+    admit, asked = admit_by(table)
+    chosen, checked = shifter_sweep.choose(shifter_sweep.rank(records), admit, least=1, batch=1)
+    assert chosen["index"] == 2
+    assert asked == [0, 1, 2]
+    assert set(checked) == {0, 1, 2}
+
+
+def test_least_checked_points_all_get_a_verdict():
+    records = [record(index, 1e-10, (index + 1) * 1e-14) for index in range(6)]
+    admit, asked = admit_by({index: swings(99.0) for index in range(6)})
+    chosen, checked = shifter_sweep.choose(shifter_sweep.rank(records), admit, least=4, batch=2)
+    assert chosen["index"] == 0
+    assert asked == [0, 1, 2, 3]
+
+
+def test_no_admitted_point_within_the_count_fails():
+    records = [record(index, 1e-10, (index + 1) * 1e-14) for index in range(5)]
+    admit, asked = admit_by({index: swings(89.99) for index in range(5)})
+    with pytest.raises(shifter_sweep.SweepError, match="none of the best 3 points"):
+        shifter_sweep.choose(shifter_sweep.rank(records), admit, least=1, most=3)
+    assert asked == [0, 1, 2]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_swing_in_both_orders(order):
+    entries = swings(97.0, 91.0)
+    worst = shifter_sweep.worst_swing([entries[at] for at in order])
+    assert worst["swing_pct"] == 91.0
+    assert shifter_sweep.where(worst) == "slow VDD x0.95 VDDH x1.05 -30.0 C"
+
+
+# GARBLED RESULTS
+
+@pytest.mark.parametrize("field, value", [("delay", math.nan), ("energy", math.inf), ("delay", None), ("energy", "12f"),
+                                          ("delay", 0.0), ("energy", -1e-14)])
+def test_garbled_figures_fail(field, value):
+    bad = record(1, 1e-10, 1e-14) | {field: value}
+    with pytest.raises(shifter_sweep.SweepError, match=f"sweep point 1 has"):
+        shifter_sweep.rank([record(0, 1e-10, 1e-14), bad])
+
+
+def test_a_missing_figure_fails():
+    bad = record(1, 1e-10, 1e-14)
+    del bad["energy"]
+    with pytest.raises(shifter_sweep.SweepError, match="sweep point 1 has no energy"):
+        shifter_sweep.rank([bad])
+
+
+@pytest.mark.parametrize("value", [math.nan, None, "95"])
+def test_garbled_swing_fails(value):
+    with pytest.raises(shifter_sweep.SweepError, match="swing at slow VDD x0.95 VDDH x1.05 -30.0 C is"):
+        shifter_sweep.admitted(swings(95.0, value))
+
+
+def test_a_missing_swing_fails():
+    entries = swings(95.0, 96.0)
+    del entries[1]["swing_pct"]
+    with pytest.raises(shifter_sweep.SweepError, match="is None"):
+        shifter_sweep.admitted(entries)
+    with pytest.raises(shifter_sweep.SweepError, match="no swing figures"):
+        shifter_sweep.admitted([])
+
+
+# GRID
+
+@pytest.mark.parametrize("cell", sorted(shifter_sweep.GRIDS))
+def test_grid_stays_inside_the_template(cell):
+    text = (ROOT / f"cells/{cell}/{cell}.cdl").read_text()
+    models = shifter_sweep.models(text, cell)
+    points = shifter_sweep.grid(cell)
+    assert 1 < len(points) <= 500
+    assert all(set(point) == set(models) for point in points)
+    for point in points:
+        shifter_sweep.check_fingers(cell, point, models)
+
+
+@pytest.mark.parametrize("device, size, limit", [("MN1", (1.62, 0.45, 2), 0.8), ("MP1", (0.61, 0.4, 1), 0.6),
+                                                 ("MP0", (1.91, 0.13, 1), 1.9)])
+def test_a_finger_just_over_the_template_fails(device, size, limit):
+    models = shifter_sweep.models((ROOT / "cells/LSUP_TSCC/LSUP_TSCC.cdl").read_text(), "LSUP_TSCC")
+    with pytest.raises(shifter_sweep.SweepError, match=f"over the template's {limit} um"):
+        shifter_sweep.check_fingers("LSUP_TSCC", {device: size}, models)
+
+
+def test_lsdn_input_pmos_may_be_wider_than_the_island_limit():
+    models = shifter_sweep.models((ROOT / "cells/LSDN/LSDN.cdl").read_text(), "LSDN")
+    shifter_sweep.check_fingers("LSDN", {"MP1": (0.83, 0.4, 1)}, models)
+    with pytest.raises(shifter_sweep.SweepError, match="over the template's 0.83 um"):
+        shifter_sweep.check_fingers("LSDN", {"MP1": (0.84, 0.4, 1)}, models)
+
+
+def test_unknown_cell_has_no_grid():
+    with pytest.raises(shifter_sweep.SweepError, match="no grid for cell nokit_cell"):
+        shifter_sweep.grid("nokit_cell")
+
+
+# SECOND DECK
+
+DECK = ROOT / "benches/study/lsup_tscc_typ.sp"
+TABLE = ROOT / "doc/shifter_sweep_LSUP_TSCC.csv"
+SIZE = re.compile(r"(?:(\w+) )?w=([\d.]+)u l=([\d.]+)u ng=(\d+)")
+
+
+def measures(output, names):
+    """Values of .meas results in ngspice's output; a failed or absent one is an error."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", output)
+        if len(lines) != 1:
+            raise ValueError(f"measure {name} appears {len(lines)} times in the ngspice output")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise ValueError(f"measure {name} reads {lines[0]!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"measure {name} reads {lines[0]!r}")
+        found[name] = value
+    return found
+
+
+def deck_sizes(text):
+    _, body = netlist.subcircuit(text, "tscc_point", "the second deck")
+    return {words[0][1:].upper(): (netlist.number(words[6][2:]) * 1e6, netlist.number(words[7][2:]) * 1e6,
+                                   int(words[8][3:]))
+            for _, words in netlist.element_lines(body)}
+
+
+def table_sizes(row, groups):
+    sizes = {}
+    for devices, text in zip(groups, (row[group] for group in groups)):
+        found = SIZE.findall(text)
+        named = {name: (float(w), float(l), int(ng)) for name, w, l, ng in found if name}
+        for device in devices.split("/"):
+            name, w, l, ng = found[0]
+            sizes[device] = named.get(device, (float(w), float(l), int(ng)))
+    return sizes
+
+
+def table_rows():
+    lines = TABLE.read_text().splitlines()
+    assert lines[0].startswith("# Written by ubex.shifter_sweep")
+    rows = list(csv.DictReader(lines[1:]))
+    groups = [name for name in rows[0] if re.fullmatch(r"M\w+(/M\w+)*", name)]
+    return rows, groups
+
+
+@pytest.mark.parametrize("output, message", [("delay = 3.1e-10\n", "energy appears 0 times"),
+                                             ("delay = 3.1e-10\nenergy = failed\n", "energy reads 'failed'"),
+                                             ("delay = nan\nenergy = 1e-13\n", "delay reads 'nan'"),
+                                             ("delay = 1e-10\ndelay = 2e-10\nenergy = 1e-13\n", "delay appears 2 times")])
+def test_garbled_measures_fail(output, message):
+    with pytest.raises(ValueError, match=message):
+        measures(output, ["delay", "energy"])
+
+
+def test_second_deck_agrees_with_the_sweep_table(tmp_path):
+    rows, groups = table_rows()
+    sizes = deck_sizes(DECK.read_text())
+    row = next((row for row in rows if row["rank"] and all(
+        table_sizes(row, groups)[device] == pytest.approx(size) for device, size in sizes.items())), None)
+    assert row is not None, "the second deck's sizes are not a point of the sweep table"
+    assert row["chosen"] == "yes"
+
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (tmp_path / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    shutil.copy(DECK, tmp_path / "deck.sp")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    found = measures(done.stdout, ["tfall", "trise", "delay", "energy", "leak"])
+    assert found["tfall"] * 1e12 == pytest.approx(float(row["delay_fall_ps"]), rel=0.05)
+    assert found["trise"] * 1e12 == pytest.approx(float(row["delay_rise_ps"]), rel=0.05)
+    assert found["delay"] * 1e12 == pytest.approx(float(row["delay_ps"]), rel=0.05)
+    assert found["energy"] * 1e15 == pytest.approx(float(row["energy_fj"]), rel=0.05)
