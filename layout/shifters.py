@@ -135,9 +135,9 @@ def size_check(cell, name, w, ng, most):
 
 # WIRING HELPERS
 
-def via1(c, x, y, metal2=True, reach=145):
+def via1(c, x, y, metal2=True, below=145, above=145):
     """Via1 with metal 10 nm beyond it at the sides and 50 nm at the ends (V1.c, V1.c1)."""
-    c.box("Metal1", x - 105, y - reach, x + 105, y + reach)
+    c.box("Metal1", x - 105, y - below, x + 105, y + above)
     c.box("Via1", x - 95, y - 95, x + 95, y + 95)
     if metal2:
         c.box("Metal2", x - 105, y - 145, x + 105, y + 145)
@@ -208,8 +208,8 @@ def draw_lsup_tscc(layout):
     for name in ("MN1", "MN2", "MN3", "MN4"):
         size_check(cell, name, parts[name][1], parts[name][3], HV_NMOS_FINGER)
     for name in ("MN1", "MN2"):
-        if parts[name][3] not in (1, 2):
-            raise LayoutError(f"{cell}: {name} is drawn with one or two fingers")
+        if parts[name][3] != 1 and parts[name][3] % 2:
+            raise LayoutError(f"{cell}: {name} is drawn with one finger or an even number")
     for name in ("MN3", "MN4", "MP0", "MN0", "MP1", "MP2", "MP3", "MP4"):
         if parts[name][3] != 1:
             raise LayoutError(f"{cell}: {name} is drawn with one finger")
@@ -273,15 +273,17 @@ def draw_lsup_tscc(layout):
     # N1 AND N2 to the second stage's gates, on one track under the guard ring
     track_y = t.GUARD_LOW[0] - M1_S - 145
     for net, name, gate in (("N1", "MN1", "MN3"), ("N2", "MN2", "MN4")):
-        box = row[name].columns[drain_index[name]]
-        c.box("Metal1", box.left, box.top - 10, box.right, track_y + M1_W // 2)
-        m1_h(c, spine[net], gate_x[gate], track_y)
+        drains = [row[name].columns[index] for index in range(1, len(row[name].columns), 2)]
+        for box in drains:
+            c.box("Metal1", box.left, box.top - 10, box.right, track_y + M1_W // 2)
+        far = drains[0] if name == "MN1" else drains[-1]
+        m1_h(c, far.center().x, gate_x[gate], track_y)
         m1_v(c, gate_x[gate], contact_y, track_y + M1_W // 2)
         via1(c, spine[net], track_y)
     # Y's via is on the pin grid, since the pin is drawn round it
     grid_y = round(row["MN4"].activ.center().y / t.PIN_Y_PITCH) * t.PIN_Y_PITCH
     spine_bottom = {"N1": track_y, "N2": track_y, "YN": grid_y, "Y": grid_y}
-    via1(c, spine["YN"], spine_bottom["YN"])
+    via1(c, spine["YN"], spine_bottom["YN"], below=MIN_AREA_REACH, above=MIN_AREA_REACH)
     via1(c, spine["Y"], spine_bottom["Y"])
 
     # GUARD RING, tied to VSS at both ends
@@ -331,7 +333,7 @@ def draw_lsup_tscc(layout):
         middle = device.activ.center().y
         via1(c, drain.center().x, middle)
         m2_v(c, spine[nets[name]], spine_bottom[nets[name]], middle)
-        via1(c, source.center().x, middle, reach=MIN_AREA_REACH)
+        via1(c, source.center().x, middle, below=2 * MIN_AREA_REACH - 145)
         m2_v(c, source.center().x, middle, t.VDDH_PIN_Y[0] + 10)
         poly_bar(c, device, device.activ.top + ENDCAP - 10, p_contact + POLY_PAD // 2)
         pgate[name] = gate_contact(c, device, 0, p_contact)
@@ -356,7 +358,7 @@ def draw_lsup_tscc(layout):
     # INPUT INVERTER above the upper guard ring, gates joined across the gap below the LV NWell
     lv_band(c, width)
     inv_x = a_spine - 1050
-    mn0 = Device(c, shape["MN0"], inv_x, t.LV_NMOS_HIGH - parts["MN0"][1])
+    mn0 = Device(c, shape["MN0"], inv_x, t.LV_NMOS_HIGH - shape["MN0"].height)
     mp0 = Device(c, shape["MP0"], inv_x, t.LV_PMOS_LOW)
     if mp0.activ.top > t.HEIGHT - t.RAIL_WIDTH // 2 - M1_S:
         raise LayoutError(f"{cell}: MP0 is too wide for the LV band")
@@ -367,7 +369,7 @@ def draw_lsup_tscc(layout):
     c.box("Cont", a_spine - 80, gap_y - 80, a_spine + 80, gap_y + 80)
     via1(c, a_spine, gap_y)
     m2_v(c, a_spine, contact_y, gap_y)
-    grid_pin(c, "A", a_spine, gap_y, (a_spine - t.SITE_WIDTH, a_spine + t.SITE_WIDTH))
+    grid_pin(c, "A", a_spine, gap_y, (a_spine, a_spine + t.SITE_WIDTH))
     drain, source = mn0.columns
     drain_p, source_p = mp0.columns
     c.box("Metal1", source.left, t.GUARD_HIGH[1] - 10, source.right, source.bottom + 10)
@@ -392,31 +394,40 @@ def draw_lsdn(layout):
     size_check(cell, "MN1", parts["MN1"][1], parts["MN1"][3], HV_NMOS_FINGER)
     size_check(cell, "MN2", parts["MN2"][1], parts["MN2"][3], t.LV_NMOS_HIGH - t.HV_NMOS_ACTIV[1])
     band = t.HV_PMOS_LV_BAND
-    if parts["MP1"][1] > band[1] - band[0]:
-        raise LayoutError(f"{cell}: MP1 is wider than the band for an hv PMOS in the LV NWell")
-    for name in parts:
+    if parts["MP1"][1] // parts["MP1"][3] > band[1] - band[0] or parts["MP1"][3] not in (1, 2):
+        raise LayoutError(f"{cell}: MP1 is drawn with one or two fingers, each fitting the band")
+    for name in ("MN1", "MN2", "MP2"):
         if parts[name][3] != 1:
             raise LayoutError(f"{cell}: {name} is drawn with one finger")
     shape = {name: Shape(layout, *parts[name]) for name in parts}
     c = Canvas(layout, cell)
 
-    # HV INVERTER: NMOS in the band, PMOS in the VDD NWell, one poly line and one TGO between them
-    pmos_left = t.TGO_EDGE + t.PCELL_HV_PMOS_RING - shape["MP1"].gates[0].center().x
-    x = max(720, pmos_left + shape["MN1"].gates[0].center().x)
+    # HV INVERTER: NMOS in the band, PMOS in the VDD NWell, one poly line and one TGO between them.
+    # One PMOS finger lines up with the NMOS gate; two fingers put their shared drain over the NMOS drain.
+    two = parts["MP1"][3] == 2
+    if two:
+        reach = shape["MN1"].column_x(1) - shape["MP1"].column_x(1)
+    else:
+        reach = shape["MN1"].gates[0].center().x - shape["MP1"].gates[0].center().x
+    x = max(720, t.TGO_EDGE + t.PCELL_HV_PMOS_RING - reach)
     mn1 = Device(c, shape["MN1"], x, t.HV_NMOS_ACTIV[0])
-    offset = mn1.gates[0].center().x - shape["MP1"].gates[0].center().x
-    mp1 = Device(c, shape["MP1"], offset, band[0])
+    mp1 = Device(c, shape["MP1"], x + reach, band[0])
     if mp1.tgo.top > t.HEIGHT - t.TGO_EDGE:
         raise LayoutError(f"{cell}: MP1's TGO reaches past the top keep-out")
     gate_n, gate_p = mn1.gates[0], mp1.gates[0]
-    narrow = gate_n if gate_n.width() <= gate_p.width() else gate_p
-    c.box("GatPoly", narrow.left, gate_n.top - 10, narrow.right, gate_p.bottom + 10)
+    if two:
+        bar_top = band[0] - POLY_TO_ACTIV
+        c.box("GatPoly", mp1.gates[0].left, bar_top - 210, mp1.gates[1].right, bar_top)
+        c.box("GatPoly", gate_n.left, gate_n.top - 10, gate_n.right, bar_top)
+    else:
+        narrow = gate_n if gate_n.width() <= gate_p.width() else gate_p
+        c.box("GatPoly", narrow.left, gate_n.top - 10, narrow.right, gate_p.bottom + 10)
     c.box("ThickGateOx", min(mn1.tgo.left, mp1.tgo.left), mn1.tgo.bottom,
           max(mn1.tgo.right, mp1.tgo.right), mp1.tgo.top)
 
     # LV INVERTER beside the hv PMOS's TGO
     lv_x = max(mn1.tgo.right, mp1.tgo.right) + TGO_TO_ACTIV + 100
-    mn2 = Device(c, shape["MN2"], lv_x, t.LV_NMOS_HIGH - parts["MN2"][1])
+    mn2 = Device(c, shape["MN2"], lv_x, t.LV_NMOS_HIGH - shape["MN2"].height)
     mp2 = Device(c, shape["MP2"], lv_x, t.LV_PMOS_LOW)
     width = round_up(max(mp2.activ.right + t.PMOS_ACTIV_EDGE + 300, mn1.tgo.right + t.TGO_EDGE), t.SITE_WIDTH)
     rails(c, width)
@@ -427,12 +438,14 @@ def draw_lsdn(layout):
     a_x = gate_n.center().x
     c.box("GatPoly", a_x - POLY_PAD // 2, a_y - POLY_PAD // 2, a_x + POLY_PAD // 2, a_y + POLY_PAD // 2)
     c.box("Cont", a_x - 80, a_y - 80, a_x + 80, a_y + 80)
-    grid_pin(c, "A", a_x, a_y, (a_x - t.SITE_WIDTH, a_x), half=CONT_PAD // 2)
+    grid_pin(c, "A", a_x, a_y, (a_x - 2 * t.SITE_WIDTH, a_x - t.SITE_WIDTH // 2), half=CONT_PAD // 2)
 
     source, drain = mn1.columns
-    source_p, drain_p = mp1.columns
+    drain_p = mp1.columns[1]
     c.box("Metal1", source.left, 0, source.right, source.bottom + 10)
-    c.box("Metal1", source_p.left, source_p.top - 10, source_p.right, t.HEIGHT)
+    for index in range(0, len(mp1.columns), 2):
+        source_p = mp1.columns[index]
+        c.box("Metal1", source_p.left, source_p.top - 10, source_p.right, t.HEIGHT)
     c.box("Metal1", min(drain.left, drain_p.left), drain.top - 10, max(drain.right, drain_p.right), drain_p.bottom + 10)
     an_x = drain.center().x
 
