@@ -37,26 +37,26 @@ def test_pair_by_hand(cell):
     oxide = handcalc.read_oxide(MODELS)
     a = handcalc.gate_capacitance(pair(), cell, "A", oxide)
     b = handcalc.gate_capacitance(pair(), cell, "B", oxide)
-    assert a == pytest.approx(NMOS_ON_A, rel=1e-9)
-    assert b == pytest.approx(PMOS_ON_B, rel=1e-9)
-    assert a == pytest.approx(2.78985e-15, rel=1e-5)
-    assert b == pytest.approx(9.6050e-15, rel=1e-4)
+    assert a == pytest.approx(NMOS_ON_A, rel=1e-9, abs=0)
+    assert b == pytest.approx(PMOS_ON_B, rel=1e-9, abs=0)
+    assert a == pytest.approx(2.78985e-15, rel=1e-5, abs=0)
+    assert b == pytest.approx(9.6050e-15, rel=1e-4, abs=0)
 
 
 def test_extracted_overlap_from_pre_layout():
     oxide = handcalc.read_oxide(MODELS, pre_layout=0)
     expected = NMOS_ON_A - 2 * EPSILON * 1e-6 * 5e-9 / 2e-9
-    assert handcalc.gate_capacitance(pair(), "PAIR", "A", oxide) == pytest.approx(expected, rel=1e-9)
+    assert handcalc.gate_capacitance(pair(), "PAIR", "A", oxide) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_figures_name_their_source():
     oxide = handcalc.read_oxide(MODELS)
     nmos = oxide.devices["sg13_lv_nmos"]
-    assert nmos.cox == pytest.approx(EPSILON / 2e-9)
-    assert nmos.overlap_per_width == pytest.approx(EPSILON * 20e-9 / 2e-9)
-    assert nmos.fringe_per_width(ng=2) == pytest.approx(0.5e-10)
+    assert nmos.cox == pytest.approx(EPSILON / 2e-9, abs=0)
+    assert nmos.overlap_per_width == pytest.approx(EPSILON * 20e-9 / 2e-9, abs=0)
+    assert nmos.fringe_per_width(ng=2) == pytest.approx(0.5e-10, abs=0)
     cox, where = oxide.figures()["sg13_lv_pmos"]["Cox (F/m2)"]
-    assert cox == pytest.approx(EPSILON / 2.5e-9)
+    assert cox == pytest.approx(EPSILON / 2.5e-9, abs=0)
     assert ".model toy_pmos_psp, TOXO" in where
     assert "toy_pmos_toxo = 1.25 from cornerMOSlv.lib .LIB mos_tt" in where
 
@@ -122,8 +122,8 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 
 def test_wiring_both_pins():
     text = (CASES / "wiring.spice").read_text()
-    assert handcalc.wiring_capacitance(text, "PAIR", "A") == pytest.approx(1e-16 + 2.5e-16 + 0.4e-15)
-    assert handcalc.wiring_capacitance(text, "PAIR", "B") == pytest.approx(1e-16 + 3e-17)
+    assert handcalc.wiring_capacitance(text, "PAIR", "A") == pytest.approx(1e-16 + 2.5e-16 + 0.4e-15, rel=1e-9, abs=0)
+    assert handcalc.wiring_capacitance(text, "PAIR", "B") == pytest.approx(1e-16 + 3e-17, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("cell, pin, message", [
