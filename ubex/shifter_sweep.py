@@ -288,30 +288,29 @@ def chosen_sizes(path):
 def comparison(out, workers=WORKERS):
     """LSUP_TSCC at its drawn or chosen sizes beside the kit's sg13g2_LevelUp, on the same bench at typ."""
     typ = shifters.corner_named("typ")
+    point, sizes = chosen_sizes(out / "LSUP_TSCC/sweep.json")
+    chosen = shifters.schematic((ROOT / "cells/LSUP_TSCC/LSUP_TSCC.cdl").read_text(), "LSUP_TSCC", sizes,
+                                f"schematic at sweep point {point}")
     netlist = ROOT / "build/extracted/LSUP_TSCC.spice"
-    if netlist.exists():
-        tscc = shifters.extracted(netlist, "LSUP_TSCC", "extracted (build/extracted/LSUP_TSCC.spice)")
-    else:
-        point, sizes = chosen_sizes(out / "LSUP_TSCC/sweep.json")
-        tscc = shifters.schematic((ROOT / "cells/LSUP_TSCC/LSUP_TSCC.cdl").read_text(), "LSUP_TSCC", sizes,
-                                  f"schematic at sweep point {point}")
-    kit = shifters.level_up()
+    drawn = netlist.exists() and shifters.extracted(netlist, "LSUP_TSCC", "extracted (build/extracted/LSUP_TSCC.spice)")
     lef = shifters.lef_area(ROOT / "build/lef/LSUP_TSCC.lef", "LSUP_TSCC")
-    areas = {"LSUP_TSCC": (lef, "build/lef/LSUP_TSCC.lef SIZE") if lef else (None, "not drawn yet"),
-             "sg13g2_LevelUp": (gds_area(shifters.KIT_IO / "gds/sg13g2_io.gds", "sg13g2_LevelUp"),
-                                "bounding box in the kit's IO GDS")}
+    lef_area = (lef, "build/lef/LSUP_TSCC.lef SIZE") if lef else (None, "not drawn yet")
+    kit = shifters.level_up()
+    cases = [(chosen, (None, "layout is on the extracted row") if drawn else lef_area)]
+    cases += [(drawn, lef_area)] if drawn else []
+    cases += [(kit, (gds_area(shifters.KIT_IO / "gds/sg13g2_io.gds", "sg13g2_LevelUp"), "bounding box in the kit's IO GDS"))]
     tally = Tally()
     rows = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [(shifter, pool.submit(shifters.typical, shifter, typ, out / "compare" / shifter.cell))
-                for shifter in (tscc, kit)]
-        for shifter, job in jobs:
+        jobs = [(shifter, area, pool.submit(shifters.typical, shifter, typ, out / "compare" / f"{shifter.cell}_{at}"))
+                for at, (shifter, area) in enumerate(cases)]
+        for shifter, area, job in jobs:
             figures, seconds = job.result()
             tally.runs += 1
             tally.seconds += seconds
             if not figures["switched"]:
                 raise SweepError(f"{shifter.cell} does not switch at typ: swing {figures['swing_pct']:.1f} %")
-            rows.append({"cell": shifter.cell, "netlist": shifter.source, "area": areas[shifter.cell]} | figures)
+            rows.append({"cell": shifter.cell, "netlist": shifter.source, "area": area} | figures)
     return {"rows": rows, "runs": tally.runs, "core_seconds": round(tally.seconds, 1),
             "date": datetime.date.today().isoformat(), "commit": characterise.commit()}
 
