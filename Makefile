@@ -10,7 +10,7 @@ SIGNOFF := signoff run signoff/ubex.toml
 # Each stage prints its wall and CPU time to the log.
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s sys"; time $(MAKE) --no-print-directory $(1)
 
-.PHONY: all test setup pytest cells views lef liberty verilog signoff strawman update-views datasheets clean
+.PHONY: all test setup pytest cells views lef liberty verilog signoff strawman update-views datasheets study study-compare clean
 
 all:
 	@$(call stage,setup)
@@ -103,6 +103,13 @@ update-views: views
 	cp build/lef/*.lef views/lef/
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
+
+# SHIFTER STUDY, not part of the build; its tables are committed in doc/
+study: setup
+	$(PY) -m ubex.shifter_sweep LSUP_TSCC LSDN --table-dir doc
+
+study-compare: setup
+	$(PY) -m ubex.shifter_sweep --compare --table-dir doc
 
 # SIGN-OFF
 signoff: cells views

@@ -116,7 +116,36 @@ Cells are tapless. TAP (0.96 um, two sites) carries a substrate tie column from 
 Why 24 tracks
 -------------
 
-With the island's devices sized as the two-supply cells need (hv NMOS fingers up to 0.80 um, island hv PMOS fingers up to 0.60 um) the rules put ``Y_NW`` at 7.58 um. The LV band above it must still hold LSDN's hv PMOS, whose PCell draws NWell and TGO 0.62 um round its Activ, with the TGO 0.43 um inside the top edge. That needs at least 1.62 um of band for the smallest device (0.30 um wide), so the height must be at least 9.20 um. 22 tracks (9.24 um) would leave LSDN's hv PMOS 0.34 um wide and the lv PMOS about 1.2 um. 24 tracks give 0.83 um and 1.9 um, which keeps LSDN and the single-supply cells to one finger a device.
+With the island's devices sized as the two-supply cells were first expected to need (hv NMOS fingers up to 0.80 um, island hv PMOS fingers up to 0.60 um) the rules put ``Y_NW`` at 7.58 um. Drawing the shifters later showed that a finger must be narrower than that to leave room for its gate contact (see Two-supply cells below); the bands were kept. The LV band above it must still hold LSDN's hv PMOS, whose PCell draws NWell and TGO 0.62 um round its Activ, with the TGO 0.43 um inside the top edge. That needs at least 1.62 um of band for the smallest device (0.30 um wide), so the height must be at least 9.20 um. 22 tracks (9.24 um) would leave LSDN's hv PMOS 0.34 um wide and the lv PMOS about 1.2 um. 24 tracks give 0.83 um and 1.9 um, which keeps LSDN and the single-supply cells to one finger a device.
+
+Two-supply cells
+----------------
+
+LSUP_TSCC and LSDN are drawn by ``layout/shifters.py`` with klayout.db and the kit's SG13_dev PCells, which it places flat and strips of their pin shapes and name texts. Device sizes come from the cell's CDL, so a new sizing needs no edit of the script. Both cells pass drc, abutment, lvs, pex, lef and original in ``signoff run`` beside TAP and C2 in every pair and flip.
+
+In LSUP_TSCC the four hv NMOS sit in the NMOS band in the order MN1, MN3, MN4, MN2, and each island PMOS sits with its drain over the drain of its NMOS. Vertical Metal2 wires join each pair across the guard ring, and the gaps between the NMOS open until the PMOS fit side by side. The guard ring is closed in Activ and Metal1, contacted all round and strapped to the VSS rail at both ends. The island's sources rise on Metal2 to the VDDH pin, a Metal2 bar from y = 4.80 to 5.54 um that spans the cell between the two input wires and is tied to the N+ strip below it. The lv input inverter sits above the upper guard ring, with its NMOS in the PWell gap and its PMOS in the LV band, and its input and output reach the first stage on Metal2. A is the inverter's gate contact, and Y is MN4's drain.
+
+LSDN has no island. Its hv NMOS is in the NMOS band and its hv PMOS in the LV band, in the VDD NWell, joined by one poly line under one TGO column, with the input contact halfway up. The lv output inverter stands beside that column.
+
+Drawing the cells set three limits on device sizes that the bands imply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Largest finger
+     - Why
+   * - hv NMOS in the NMOS band
+     - 0.60 um
+     - its gate contact goes above the Activ, and the poly must stay TGO.c (0.34 um) inside a TGO that TGO.b keeps 0.27 um below the guard ring; below the Activ the cell edge's TGO keep-out leaves no room at all
+   * - hv PMOS in the island
+     - 0.50 um
+     - the same, under the N+ strip
+   * - lv NMOS under the upper guard ring
+     - 0.62 um
+     - its gate keeps pSD.j (0.30 um) from the ring's pSD
+
+Wider devices take more fingers. The two-supply cells use Metal2 inside the cell, which their LEF gives as obstruction, so routes over them run on Metal3 and above.
 
 Strawman
 --------

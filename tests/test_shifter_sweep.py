@@ -156,8 +156,8 @@ def test_grid_stays_inside_the_template(cell):
         shifter_sweep.check_fingers(cell, point, models)
 
 
-@pytest.mark.parametrize("device, size, limit", [("MN1", (1.62, 0.45, 2), 0.8), ("MP1", (0.61, 0.4, 1), 0.6),
-                                                 ("MP0", (1.91, 0.13, 1), 1.9)])
+@pytest.mark.parametrize("device, size, limit", [("MN1", (1.22, 0.45, 2), 0.6), ("MP1", (0.51, 0.4, 1), 0.5),
+                                                 ("MP0", (1.91, 0.13, 1), 1.9), ("MN0", (0.63, 0.13, 1), 0.62)])
 def test_a_finger_just_over_the_template_fails(device, size, limit):
     models = shifter_sweep.models((ROOT / "cells/LSUP_TSCC/LSUP_TSCC.cdl").read_text(), "LSUP_TSCC")
     with pytest.raises(shifter_sweep.SweepError, match=f"over the template's {limit} um"):

@@ -21,25 +21,28 @@ MOST_CHECKED = 60                # and never for more than this many
 EDP_DIGITS = 3                   # significant figures at which two EDPs tie
 WORKERS = min(4, len(os.sched_getaffinity(0)))
 
-# GRIDS, each entry a group of devices sized alike and its (w, l, ng) choices in um, or one (w, l, ng) a device
-HV_FINGER = 0.80
-ISLAND_FINGER = 0.60
+# GRIDS, each entry a group of devices sized alike and its (w, l, ng) choices in um, or one (w, l, ng) a device.
+# Fingers keep to what the layout can contact inside the template's bands (doc/template.rst, Two-supply cells).
+HV_FINGER = 0.60
+ISLAND_FINGER = 0.50
 GRIDS = {
     "LSUP_TSCC": [
-        (("MN0", "MP0"), [((0.42, 0.13, 1), (0.64, 0.13, 1)), ((0.74, 0.13, 1), (1.12, 0.13, 1))]),
-        (("MN1", "MN2"), [(HV_FINGER * fingers, 0.45, fingers) for fingers in (2, 3, 4, 6)]),
-        (("MP1", "MP2"), [(width, length, 1) for width in (0.30, 0.60) for length in (0.40, 0.60, 0.80)]),
-        (("MN3", "MN4"), [(0.30, 0.45, 1), (0.50, 0.45, 1), (0.80, 0.45, 1)]),
-        (("MP3", "MP4"), [(0.30, 0.40, 1), (0.60, 0.40, 1), (1.20, 0.40, 2)]),
+        (("MN0", "MP0"), [((0.42, 0.13, 1), (0.64, 0.13, 1)), ((0.62, 0.13, 1), (1.12, 0.13, 1))]),
+        (("MN1", "MN2"), [(round(HV_FINGER * fingers, 2), 0.45, fingers) for fingers in (2, 4, 6, 8)]),
+        (("MP1", "MP2"), [(width, length, 1) for width in (0.30, 0.50) for length in (0.40, 0.60, 0.80)]),
+        (("MN3", "MN4"), [(0.30, 0.45, 1), (0.45, 0.45, 1), (0.60, 0.45, 1)]),
+        (("MP3", "MP4"), [(0.30, 0.40, 1), (0.50, 0.40, 1)]),
     ],
+    # The output inverter keeps the library's single drive (C2's output stage); the sweep sizes the hv stage.
     "LSDN": [
-        (("MN1",), [(0.30, 0.45, 1), (0.40, 0.45, 1), (0.80, 0.45, 1)]),
-        (("MP1",), [(0.83, 0.40, 1), (1.66, 0.40, 2), (2.49, 0.40, 3)]),
-        (("MN2",), [(0.15, 0.13, 1), (0.26, 0.13, 1), (0.37, 0.13, 1), (0.74, 0.13, 1)]),
-        (("MP2",), [(0.22, 0.13, 1), (0.30, 0.13, 1), (0.40, 0.13, 1), (0.56, 0.13, 1), (1.12, 0.13, 1)]),
+        (("MN1",), [(0.30, 0.45, 1), (0.45, 0.45, 1), (0.60, 0.45, 1)]),
+        (("MP1",), [(0.83, 0.40, 1), (1.66, 0.40, 2)]),
+        (("MN2",), [(0.74, 0.13, 1)]),
+        (("MP2",), [(1.12, 0.13, 1)]),
     ],
 }
-FINGER_LIMITS = {"sg13_hv_nmos": HV_FINGER, "sg13_lv_nmos": 0.80, "sg13_lv_pmos": 1.90}
+FINGER_LIMITS = {"sg13_hv_nmos": HV_FINGER, "sg13_lv_pmos": 1.90}
+LV_NMOS_LIMITS = {"LSUP_TSCC": 0.62, "LSDN": 0.80}
 HV_PMOS_LIMITS = {"LSUP_TSCC": ISLAND_FINGER, "LSDN": 0.83}
 
 
@@ -69,7 +72,12 @@ def check_fingers(cell, sizes, models):
     """Every finger inside the cell template's limit for its device."""
     for device, (width, _, fingers) in sizes.items():
         model = models[device]
-        limit = HV_PMOS_LIMITS[cell] if model == "sg13_hv_pmos" else FINGER_LIMITS[model]
+        if model == "sg13_hv_pmos":
+            limit = HV_PMOS_LIMITS[cell]
+        elif model == "sg13_lv_nmos":
+            limit = LV_NMOS_LIMITS[cell]
+        else:
+            limit = FINGER_LIMITS[model]
         if width / fingers > limit + 1e-9:
             raise SweepError(f"{cell} {device}: {width / fingers:.3g} um a finger is over the template's {limit} um")
 
