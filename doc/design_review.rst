@@ -19,12 +19,12 @@ First review
      - At 20 tracks a ringed HV island does not fit below the LV NWell, and centring it breaks NW.d1.
      - serious
      - 24 tracks, bands stacked from the bottom by the rules, island off centre, VDDH pin over the centre line.
-     - The strawman through the kit's DRC (see Cell template, section Strawman). Abutment of LSUP_TSCC and LSDN in ``signoff run`` comes with those cells.
+     - The strawman through the kit's DRC (see Cell template, section Strawman), and the drc and abutment checks of ``signoff run`` on LSUP_TSCC and LSDN beside TAP and C2 in every pair and flip.
    * - 2
      - lclayout draws NWell from mid-height, so a C-element's NWell would sit in the gap that NW.b1 needs beside an up-shifter.
      - moderate
      - Every single-supply cell's NWell starts at ``Y_NW`` (7.58 um).
-     - C2 passes the abutment check of ``signoff run``. Abutment against two-supply cells comes with LSUP_TSCC and LSDN.
+     - The abutment check of ``signoff run``, with C2 beside LSUP_TSCC and LSDN in every pair and flip.
    * - 3
      - The pads' core-side inputs are 1.2 V thin-oxide gates, so they cannot receive DH at 3.3 V.
      - serious
@@ -59,7 +59,7 @@ First review
      - A TSCC pull-down sized at the slow corner can stick at its own supply box corner (1.026 V with 3.15 V).
      - moderate
      - Sizing admits only points with full swing at every slow-corner box point.
-     - The swing rows at the four box corners of both corners, with the shifters.
+     - The sizing sweep's admission (Level-shifter sizing study, section Admission and selection), and the swing rows swing_lsup_tscc and swing_lsdn at the four box corners of both corners and three temperatures in ``signoff run``.
    * - 10
      - The CI stages took 58 of 60 minutes on 8 cores, and about 180 on 2.
      - serious
@@ -79,7 +79,7 @@ First review
      - LSDN's hv PMOS in a VDDH island is back-biased by 2.1 V and forward-biases into the island when VDD comes first.
      - moderate
      - LSDN's hv PMOS sits in the VDD NWell band, which the template sizes for it (8.20 to 9.03 um).
-     - LSDN's LVS with the body on VDD, and the power-up bench, with LSDN.
+     - LSDN's lvs in ``signoff run``, with the body on VDD. The power-up bench comes with the request path.
 
 Second review
 -------------

@@ -436,7 +436,10 @@ def first_line(name, inputs, neighbours):
 
 
 def corner_sentence(inputs):
-    described = [f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)" for corner in inputs.corners]
+    described = []
+    for corner in inputs.corners:
+        supplies = [f"VDD {corner.vdd:g} V"] + [f"{name.upper()} {value:g} V" for name, value in corner.params]
+        described.append(f"{corner.name} ({corner.process}, {', '.join(supplies)}, {corner.temp:g} C)")
     return f"Figures are given at the corners {joined(described)} of the specification."
 
 

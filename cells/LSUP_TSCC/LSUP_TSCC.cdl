@@ -5,13 +5,13 @@
 MN0 AN A VSS VSS sg13_lv_nmos m=1 w=620n l=130n ng=1
 MP0 AN A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130n ng=1
 * FIRST STAGE on VDDH: A pulls N2 low, AN pulls N1 low, the half latch holds
-MN1 N1 AN VSS VSS sg13_hv_nmos m=1 w=1.2u l=450n ng=2
-MN2 N2 A VSS VSS sg13_hv_nmos m=1 w=1.2u l=450n ng=2
+MN1 N1 AN VSS VSS sg13_hv_nmos m=1 w=2.4u l=450n ng=4
+MN2 N2 A VSS VSS sg13_hv_nmos m=1 w=2.4u l=450n ng=4
 MP1 N1 N2 VDDH VDDH sg13_hv_pmos m=1 w=300n l=400n ng=1
 MP2 N2 N1 VDDH VDDH sg13_hv_pmos m=1 w=300n l=400n ng=1
 * SECOND STAGE on VDDH, driven at full swing: N1 pulls YN low, N2 pulls Y low
-MN3 YN N1 VSS VSS sg13_hv_nmos m=1 w=600n l=450n ng=1
-MN4 Y N2 VSS VSS sg13_hv_nmos m=1 w=600n l=450n ng=1
-MP3 YN Y VDDH VDDH sg13_hv_pmos m=1 w=500n l=400n ng=1
-MP4 Y YN VDDH VDDH sg13_hv_pmos m=1 w=500n l=400n ng=1
+MN3 YN N1 VSS VSS sg13_hv_nmos m=1 w=300n l=450n ng=1
+MN4 Y N2 VSS VSS sg13_hv_nmos m=1 w=300n l=450n ng=1
+MP3 YN Y VDDH VDDH sg13_hv_pmos m=1 w=300n l=400n ng=1
+MP4 Y YN VDDH VDDH sg13_hv_pmos m=1 w=300n l=400n ng=1
 .ENDS

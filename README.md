@@ -2,6 +2,17 @@
 
 UBEX is a cell library and a clockless crossing macro on IHP SG13G2. It carries data words from a 1.2 V digitiser to a 3.3 V output stage with a four-phase bundled-data handshake. The macro is tiled from the library's own cells: Muller C-elements and a mutex for the controller, level shifters on request, acknowledge and data, and a matched delay on the request.
 
+## Cells
+
+| Cell | Function | Supplies | Layout |
+|---|---|---|---|
+| TAP | NWell and substrate ties | VDD, VSS | klayout.db (layout/tap.py) |
+| C2 | Muller C-element | VDD, VSS | lclayout (layout/c2_lclayout.py) |
+| LSUP_TSCC | up-shifter, two-stage cross-coupled, A on VDD, Y on VDDH | VDD, VDDH, VSS | klayout.db with the kit's PCells (layout/shifters.py) |
+| LSDN | down-shifter, A swings to VDDH, Y on VDD | VDD, VSS | klayout.db with the kit's PCells (layout/shifters.py) |
+
+The other cells of the plan, the macro and the studies that are not built yet are listed in signoff/pending.
+
 ## Commands
 
 | Command | Does |
@@ -9,7 +20,7 @@ UBEX is a cell library and a clockless crossing macro on IHP SG13G2. It carries 
 | `make` | sets up the Python environment, rebuilds every listed cell and view from source, and runs `signoff run signoff/ubex.toml` |
 | `make test` | sets up, rebuilds every cell and view, runs pytest on the project's own code, then `signoff run` |
 
-`make cells`, `make views` and `make signoff` run one stage. `make views` writes the LEF by Magic, extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice, and writes one Liberty file a corner and a Verilog model a cell (doc/characterisation.rst). `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/ for a commit, and `make datasheets` writes the cell datasheets in doc/datasheets/. `make strawman` redraws the template strawman and runs the kit's DRC on it.
+`make cells`, `make views` and `make signoff` run one stage. `make views` writes the LEF by Magic, extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice, and writes one Liberty file a corner and a Verilog model a cell (doc/characterisation.rst). `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/ for a commit, and `make datasheets` writes the cell datasheets in doc/datasheets/. `make strawman` redraws the template strawman and runs the kit's DRC on it. `make study` reruns the shifters' sizing sweep and `make study-compare` their comparison with the kit's LevelUp (doc/shifter_study.rst); neither is part of the build.
 
 ## Views
 
