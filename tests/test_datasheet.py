@@ -255,3 +255,12 @@ def test_corner_that_the_liberty_was_not_made_at_fails(tmp_path):
     shutil.copy(CASES / "lib/ubex_slow.lib", folder / "ubex_slow.lib")
     with pytest.raises(datasheet.DatasheetError, match="made at 1.08 V and 125 C, but corner typ"):
         gather(tmp_path, lib_dir=folder)
+
+
+def test_corner_sentence_names_every_supply():
+    from types import SimpleNamespace
+    from ubex.characterise import Corner
+    corners = [Corner("typ", "tt", 1.2, 25, params=(("vddh", 3.3),)), Corner("slow", "ss", 1.08, 125)]
+    sentence = datasheet.corner_sentence(SimpleNamespace(corners=corners))
+    assert "typ (tt, VDD 1.2 V, VDDH 3.3 V, 25 C)" in sentence
+    assert "slow (ss, VDD 1.08 V, 125 C)" in sentence
