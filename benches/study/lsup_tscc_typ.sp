@@ -6,10 +6,10 @@ UBEX LSUP_TSCC study point, typical corner, second deck
 
 * SHIFTER at the sweep's chosen point
 .subckt tscc_point a y vdd vddh vss
-XMN0 an a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMN0 an a vss vss sg13_lv_nmos w=0.62u l=0.13u ng=1
 XMP0 an a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-XMN1 n1 an vss vss sg13_hv_nmos w=3.2u l=0.45u ng=4
-XMN2 n2 a vss vss sg13_hv_nmos w=3.2u l=0.45u ng=4
+XMN1 n1 an vss vss sg13_hv_nmos w=2.4u l=0.45u ng=4
+XMN2 n2 a vss vss sg13_hv_nmos w=2.4u l=0.45u ng=4
 XMP1 n1 n2 vddh vddh sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMP2 n2 n1 vddh vddh sg13_hv_pmos w=0.3u l=0.4u ng=1
 XMN3 yn n1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
