@@ -37,51 +37,51 @@ An up-shifter whose input is driven from VDDH is refused by the bench. A run fai
 Grid
 ----
 
-Devices in mirrored positions are sized alike, so each grid point is symmetric. hv NMOS widths are whole fingers of at most 0.80 µm, island hv PMOS at most 0.60 µm a finger and LSDN's hv PMOS at most 0.83 µm a finger, as the cell template requires. ``tests/test_shifter_sweep.py`` checks every point of both grids against these limits.
+Devices in mirrored positions are sized alike, so each grid point is symmetric. Every finger keeps to the largest that the layout can contact (Cell template, section Two-supply cells): 0.60 µm for hv NMOS, 0.50 µm for hv PMOS in the VDDH island, 0.62 µm for LSUP_TSCC's lv NMOS MN0 and 0.83 µm for LSDN's hv PMOS. ``tests/test_shifter_sweep.py`` checks every point of both grids against these limits.
 
-.. list-table:: LSUP_TSCC, 432 points
+.. list-table:: LSUP_TSCC, 288 points
    :header-rows: 1
 
    * - Devices
      - Choices (W in µm, L at the minimum unless given)
    * - MN0 / MP0
-     - 0.42 / 0.64 and 0.74 / 1.12
+     - 0.42 / 0.64 and 0.62 / 1.12
    * - MN1, MN2
-     - 1.6, 2.4, 3.2 and 4.8, as 2, 3, 4 and 6 fingers of 0.80
+     - 1.2, 2.4, 3.6 and 4.8, as 2, 4, 6 and 8 fingers of 0.60
    * - MP1, MP2
-     - 0.30 and 0.60, each at L 0.40, 0.60 and 0.80
+     - 0.30 and 0.50, each at L 0.40, 0.60 and 0.80
    * - MN3, MN4
-     - 0.30, 0.50 and 0.80
+     - 0.30, 0.45 and 0.60
    * - MP3, MP4
-     - 0.30, 0.60 and 1.20 (two fingers of 0.60)
+     - 0.30 and 0.50
 
-.. list-table:: LSDN, 180 points
+.. list-table:: LSDN, 6 points
    :header-rows: 1
 
    * - Device
      - Choices (W in µm, L at the minimum)
    * - MN1
-     - 0.30, 0.40 and 0.80
+     - 0.30, 0.45 and 0.60
    * - MP1
-     - 0.83, 1.66 and 2.49, as 1, 2 and 3 fingers
-   * - MN2
-     - 0.15, 0.26, 0.37 and 0.74
-   * - MP2
-     - 0.22, 0.30, 0.40, 0.56 and 1.12
+     - 0.83 and 1.66, as 1 and 2 fingers
+   * - MN2 / MP2
+     - 0.74 / 1.12, fixed
+
+Only LSDN's hv input inverter is swept. Its output inverter is held at 0.74 / 1.12 µm, the library's single drive and the output stage of C2, because the Liberty gives every cell the same load range of up to 0.15 pF. With only the bench's 5 fF load, the least EDP would take that inverter down to the kit's minimum widths, as the first sweep of LSDN did when it chose the lower edge of its grid (0.15 / 0.22 µm, in the tables of commit 52f9680), and so small an inverter is too weak for that range.
 
 Admission and selection
 -----------------------
 
-A point is admitted if its swing is at least 90 % at all 24 box points, which are tt and ss (with res and cap wcs) at VDD and VDDH each scaled by 0.95 and 1.05, at −40, 25 and 125 °C. At ss the supplies are therefore 1.026 and 1.134 V and 2.85 and 3.15 V. One ngspice run holds the four supply copies of a corner and steps through the three temperatures, so each point takes two runs.
+A point is admitted if its swing is at least 90 % at all 24 box points, which are tt and ss (with res and cap wcs) at VDD and VDDH each scaled by 0.95 and 1.05, at −40, 25 and 125 °C. At ss the supplies are therefore 1.026 and 1.134 V and 2.85 and 3.15 V. One ngspice run holds the four supply copies of a corner and steps through the three temperatures, so each point takes two runs. The specification's swing rows describe the low-level term as the distance of the low level from VSS, but the benches take the supply less the low level, which is the only reading under which an output that swings from rail to rail can reach 90 %.
 
-Admission is evaluated lazily in order of EDP. The ten best points are checked first, and then two points at a time until one is admitted, with at most 60 points checked before the sweep fails. The chosen point is the best admitted one. Points are ranked by EDP rounded to three significant figures, then by smaller total gate width, then by grid order. Only the ten best points of each cell were checked, and all of them were admitted, so the swing limit did not bind at the top of either ranking. The rest of each grid was not checked for swing.
+Admission is evaluated lazily in order of EDP. The ten best points are checked first, and then two points at a time until one is admitted, with at most 60 points checked before the sweep fails. The chosen point is the best admitted one. Points are ranked by EDP rounded to three significant figures, then by smaller total gate width, then by grid order. The ten best points of LSUP_TSCC and all six of LSDN were checked, and all of them were admitted, so the swing limit did not bind. The rest of the LSUP_TSCC grid was not checked for swing.
 
-Because the swing at 5 ns is 100.0 % at every box point of every checked point, the table also gives the slowest output edge over the box (the later of the two 50 % crossings after their input edges). It shows how far each point is from the 5 ns at which the swing is read.
+Every checked point swings 100.0 % at every box point, so the tables also give the slowest output edge over the box (the later of the two 50 % crossings after their input edges). It shows how far each point is from the 5 ns at which the swing is read.
 
 Results
 -------
 
-The tables below are the ten best points of each sweep. W is in µm, (nf) marks n fingers, and every L is at the minimum. The full rankings, with rise and fall delays and leakage, are in ``doc/shifter_sweep_LSUP_TSCC.csv`` and ``doc/shifter_sweep_LSDN.csv``.
+The tables below are the ten best points of LSUP_TSCC and all points of LSDN. W is in µm, (nf) marks n fingers, and every L is at the minimum. The full rankings, with rise and fall delays and leakage, are in ``doc/shifter_sweep_LSUP_TSCC.csv`` and ``doc/shifter_sweep_LSDN.csv``.
 
 .. list-table:: LSUP_TSCC, typical corner
    :header-rows: 1
@@ -99,127 +99,127 @@ The tables below are the ten best points of each sweep. W is in µm, (nf) marks 
      - Slowest box edge (ps)
      - Admission
    * - 1
-     - 324
-     - 0.74 / 1.12
-     - 3.2 (4f)
+     - 180
+     - 0.62 / 1.12
+     - 2.4 (4f)
      - 0.3
      - 0.3
      - 0.3
-     - 400.5
-     - 162.81
-     - 65.20
-     - 902
+     - 406.5
+     - 159.02
+     - 64.64
+     - 1163
      - admitted, chosen
    * - 2
-     - 327
-     - 0.74 / 1.12
-     - 3.2 (4f)
+     - 218
+     - 0.62 / 1.12
+     - 3.6 (6f)
      - 0.3
-     - 0.5
+     - 0.45
      - 0.3
-     - 386.9
-     - 170.06
-     - 65.79
-     - 915
+     - 384.4
+     - 169.38
+     - 65.11
+     - 867
      - admitted
    * - 3
-     - 108
-     - 0.42 / 0.64
-     - 3.2 (4f)
+     - 216
+     - 0.62 / 1.12
+     - 3.6 (6f)
      - 0.3
      - 0.3
      - 0.3
-     - 407.9
-     - 161.95
-     - 66.07
-     - 879
+     - 398.3
+     - 164.43
+     - 65.49
+     - 865
      - admitted
    * - 4
-     - 111
+     - 36
      - 0.42 / 0.64
-     - 3.2 (4f)
+     - 2.4 (4f)
      - 0.3
-     - 0.5
      - 0.3
-     - 394.4
-     - 169.23
-     - 66.75
-     - 892
+     - 0.3
+     - 413.6
+     - 158.71
+     - 65.65
+     - 1141
      - admitted
    * - 5
-     - 270
-     - 0.74 / 1.12
-     - 2.4 (3f)
+     - 182
+     - 0.62 / 1.12
+     - 2.4 (4f)
      - 0.3
+     - 0.45
      - 0.3
-     - 0.3
-     - 417.7
-     - 162.54
-     - 67.89
-     - 1185
+     - 398.7
+     - 164.79
+     - 65.71
+     - 1193
      - admitted
    * - 6
-     - 54
+     - 38
      - 0.42 / 0.64
-     - 2.4 (3f)
+     - 2.4 (4f)
      - 0.3
+     - 0.45
      - 0.3
-     - 0.3
-     - 422.8
-     - 161.81
-     - 68.41
-     - 1150
+     - 405.9
+     - 164.50
+     - 66.77
+     - 1162
      - admitted
    * - 7
-     - 273
-     - 0.74 / 1.12
-     - 2.4 (3f)
+     - 74
+     - 0.42 / 0.64
+     - 3.6 (6f)
      - 0.3
-     - 0.5
+     - 0.45
      - 0.3
-     - 409.4
-     - 170.53
-     - 69.81
-     - 1224
+     - 395.5
+     - 169.20
+     - 66.92
+     - 849
      - admitted
    * - 8
-     - 57
+     - 72
      - 0.42 / 0.64
-     - 2.4 (3f)
+     - 3.6 (6f)
      - 0.3
-     - 0.5
      - 0.3
-     - 414.6
-     - 169.83
-     - 70.42
-     - 1184
+     - 0.3
+     - 409.4
+     - 164.25
+     - 67.24
+     - 847
      - admitted
    * - 9
-     - 381
-     - 0.74 / 1.12
-     - 4.8 (6f)
+     - 220
+     - 0.62 / 1.12
+     - 3.6 (6f)
      - 0.3
-     - 0.5
+     - 0.6
      - 0.3
-     - 396.2
-     - 181.21
-     - 71.79
-     - 851
+     - 382.3
+     - 175.93
+     - 67.25
+     - 881
      - admitted
    * - 10
-     - 330
-     - 0.74 / 1.12
-     - 3.2 (4f)
+     - 76
+     - 0.42 / 0.64
+     - 3.6 (6f)
      - 0.3
-     - 0.8
+     - 0.6
      - 0.3
-     - 393.5
-     - 184.80
-     - 72.72
-     - 966
+     - 393.4
+     - 175.74
+     - 69.13
+     - 863
      - admitted
 
-At the chosen LSUP_TSCC point the rising delay is 442.3 ps, the falling delay 358.6 ps and the leakage 49.8 pW. Its slowest box edge is at ss, VDD ×0.95, VDDH ×0.95 and 125 °C. The half latch and the second stage sit at the smallest widths and lengths of the grid, which are also the kit's minimum widths, so the least contention gives the least EDP. A longer latch PMOS (L 0.60 or 0.80 µm) did not reach the ten best points.
+At the chosen LSUP_TSCC point the rising delay is 450.5 ps, the falling delay 362.5 ps and the leakage 47.5 pW. Its slowest box edge is at ss, VDD ×0.95, VDDH ×1.05 and 25 °C. The half latch and the second stage sit at the smallest widths and lengths of the grid, so the least contention gives the least EDP. A longer or wider latch PMOS did not reach the ten best points. Six fingers of pull-down (ranks 2 and 3) are faster but cost more energy than they save in delay.
 
 .. list-table:: LSDN, typical corner
    :header-rows: 1
@@ -228,125 +228,67 @@ At the chosen LSUP_TSCC point the rising delay is 442.3 ps, the falling delay 35
      - Point
      - MN1
      - MP1
-     - MN2
-     - MP2
      - Delay (ps)
      - Energy (fJ)
      - EDP (fJ·ns)
      - Slowest box edge (ps)
      - Admission
    * - 1
-     - 20
+     - 1
      - 0.3
      - 1.66 (2f)
-     - 0.15
-     - 0.22
-     - 144.9
-     - 6.02
-     - 0.87
-     - 393
+     - 164.6
+     - 9.78
+     - 1.61
+     - 631
      - admitted, chosen
    * - 2
-     - 80
-     - 0.4
+     - 3
+     - 0.45
      - 1.66 (2f)
-     - 0.15
-     - 0.22
-     - 145.2
-     - 6.09
-     - 0.88
-     - 406
+     - 163.4
+     - 9.95
+     - 1.62
+     - 656
      - admitted
    * - 3
-     - 21
-     - 0.3
+     - 5
+     - 0.6
      - 1.66 (2f)
-     - 0.15
-     - 0.3
-     - 141.7
-     - 6.24
-     - 0.88
-     - 414
+     - 163.5
+     - 10.09
+     - 1.65
+     - 678
      - admitted
    * - 4
-     - 81
-     - 0.4
-     - 1.66 (2f)
-     - 0.15
-     - 0.3
-     - 141.8
-     - 6.31
-     - 0.89
-     - 427
-     - admitted
-   * - 5
-     - 22
-     - 0.3
-     - 1.66 (2f)
-     - 0.15
-     - 0.4
-     - 140.4
-     - 6.51
-     - 0.91
-     - 439
-     - admitted
-   * - 6
      - 0
      - 0.3
      - 0.83
-     - 0.15
-     - 0.22
-     - 163.2
-     - 5.65
-     - 0.92
-     - 561
+     - 222.4
+     - 9.40
+     - 2.09
+     - 1037
      - admitted
-   * - 7
-     - 82
-     - 0.4
-     - 1.66 (2f)
-     - 0.15
-     - 0.4
-     - 140.3
-     - 6.58
-     - 0.92
-     - 452
-     - admitted
-   * - 8
-     - 140
-     - 0.8
-     - 1.66 (2f)
-     - 0.15
-     - 0.22
-     - 150.0
-     - 6.34
-     - 0.95
-     - 460
-     - admitted
-   * - 9
-     - 1
-     - 0.3
+   * - 5
+     - 2
+     - 0.45
      - 0.83
-     - 0.15
-     - 0.3
-     - 162.9
-     - 5.86
-     - 0.95
-     - 598
+     - 228.8
+     - 9.63
+     - 2.20
+     - 1102
      - admitted
-   * - 10
-     - 60
-     - 0.4
+   * - 6
+     - 4
+     - 0.6
      - 0.83
-     - 0.15
-     - 0.22
-     - 166.7
-     - 5.73
-     - 0.96
-     - 592
+     - 234.6
+     - 9.81
+     - 2.30
+     - 1154
      - admitted
 
-At the chosen LSDN point the rising delay is 118.6 ps, the falling delay 171.3 ps and the leakage 8.3 pW. Its slowest box edge is at ss, VDD ×0.95, VDDH ×1.05 and −40 °C. The output inverter sits at the kit's minimum lv widths, which is the lower edge of its grid. The EDP is measured with the 5 fF load only, so a cell that drives more than that will want a larger output inverter than the minimum-EDP point.
+At the chosen LSDN point the rising delay is 88.7 ps, the falling delay 240.4 ps and the leakage 60.2 pW. Its slowest box edge is at ss, VDD ×0.95, VDDH ×1.05 and −40 °C. The falling output waits for MP1, an hv PMOS with only VDD of gate drive, so its second finger pays for itself while a wider MN1 does not.
 
 Comparison with the kit's LevelUp
 ---------------------------------
@@ -363,23 +305,26 @@ sg13g2_LevelUp from the kit's IO library runs under the same bench as LSUP_TSCC 
      - Delay (ps)
      - Energy (fJ)
      - Leakage (pW)
+     - EDP (fJ·ns)
      - Area (µm²)
    * - LSUP_TSCC
-     - schematic at sweep point 324
-     - 442.3
-     - 358.6
-     - 400.5
-     - 162.81
-     - 49.8
+     - schematic at sweep point 180
+     - 450.5
+     - 362.5
+     - 406.5
+     - 159.02
+     - 47.5
+     - 64.64
      - (see the extracted row)
    * - LSUP_TSCC
      - extracted from the layout in the build
-     - 803.5
-     - 707.7
-     - 755.6
-     - 317.10
-     - 46.1
-     - 154.83, from the size in its LEF
+     - 809.4
+     - 685.2
+     - 747.3
+     - 297.08
+     - 45.7
+     - 222.02
+     - 120.96, from the size in its LEF
    * - sg13g2_LevelUp
      - the kit's IO library SPICE
      - 587.3
@@ -387,9 +332,12 @@ sg13g2_LevelUp from the kit's IO library runs under the same bench as LSUP_TSCC 
      - 604.5
      - 386.49
      - 197.3
+     - 233.63
      - 95.19, from its bounding box in the kit's IO GDS
 
-The kit's IO LEF has no macro for sg13g2_LevelUp, so its area is the bounding box of the cell in the kit's IO GDS, which has no boundary layer for it. The extracted LSUP_TSCC was drawn with MN1 and MN2 as six fingers of 0.54 µm (3.24 µm each) and MN0 at 0.62 µm, so it is near the chosen point but not exactly at it. Its delay and energy are about twice those of the schematic. The extraction adds 6.2 fF of wiring capacitance on N2 and 4.7 fF on N1, and these nodes are pulled up by the 0.30 µm latch PMOS, so the chosen point is sensitive to the wiring of the first stage. The sweep itself ran on the schematic only.
+The kit's IO LEF has no macro for sg13g2_LevelUp, so its area is the bounding box of the cell in the kit's IO GDS, which has no boundary layer for it.
+
+The extracted LSUP_TSCC has exactly the devices of the chosen point, with MN1 and MN2 as four fingers of 0.60 µm. Its delay and energy are still about 1.8 times those of the schematic. The extraction adds 4.9 fF of wiring capacitance on N2 and 3.8 fF on N1, and these nodes are pulled up by the 0.30 µm latch PMOS, so the first stage is sensitive to its wiring. Extracted, LSUP_TSCC is slower than the kit's LevelUp but takes less energy, has a quarter of its leakage and a slightly lower EDP. The sweep itself ran on the schematic only.
 
 Second deck
 -----------
@@ -403,21 +351,22 @@ Second deck
      - Second deck
      - Sweep table
    * - Rising delay
-     - 442.0 ps
-     - 442.3 ps
+     - 450.0 ps
+     - 450.5 ps
    * - Falling delay
-     - 359.1 ps
-     - 358.6 ps
+     - 362.7 ps
+     - 362.5 ps
+   * - Delay
+     - 406.3 ps
+     - 406.5 ps
    * - Energy per transition
-     - 162.74 fJ
-     - 162.81 fJ
-
-The second deck's figures are from ``ngspice -b lsup_tscc_typ.sp`` with the kit's start-up file and one thread, on commit 3a4eaaa on 2026-12-19.
+     - 158.87 fJ
+     - 159.02 fJ
 
 Runs
 ----
 
-Every ngspice run has one thread and its own folder under ``build/study``, on a pool of four workers. There is no random draw and no time limit. The count limit is the 60 points of admission above.
+Every ngspice run of the sweep and the comparison has one thread and its own folder under ``build/study``, on a pool of four workers. There is no random draw and no time limit. The count limit is the 60 points of admission above.
 
 .. list-table::
    :header-rows: 1
@@ -428,29 +377,35 @@ Every ngspice run has one thread and its own folder under ``build/study``, on a 
      - ngspice runs
      - CPU
    * - LSUP_TSCC sweep
-     - ``python -m ubex.shifter_sweep LSUP_TSCC LSDN --compare --table-dir doc``
-     - 2026-12-19, 7723a16 with other files changed in the working tree
-     - 452 (432 typical, 20 box)
-     - 666.6 core-seconds
+     - ``python -m ubex.shifter_sweep LSUP_TSCC LSDN --table-dir doc``, the recipe of ``make study``
+     - 2026-12-19, 701d87a with other files changed in the working tree
+     - 308 (288 typical, 20 box)
+     - 542.1 core-seconds
    * - LSDN sweep
      - the same command
-     - 2026-12-19, 5a6bd57 with other files changed in the working tree
-     - 200 (180 typical, 20 box)
-     - 195.5 core-seconds
+     - 2026-12-19, 701d87a with other files changed in the working tree
+     - 18 (6 typical, 12 box)
+     - 57.9 core-seconds
    * - Comparison
-     - ``python -m ubex.shifter_sweep --compare --table-dir doc``
-     - 2026-12-19, 3a4eaaa with other files changed in the working tree
+     - ``make study-compare``, which runs ``python -m ubex.shifter_sweep --compare --table-dir doc``
+     - 2026-12-19, 8157784 with other files changed in the working tree
      - 3
-     - 4.1 core-seconds
+     - 3.5 core-seconds
+   * - Second deck
+     - ``ngspice -b lsup_tscc_typ.sp`` with the kit's start-up file and ``set num_threads=1``
+     - 2026-12-19, bbc33f0
+     - 1
+     - 1.4 core-seconds
 
-The sweeps ran the code of commit 64d8468, and the comparison that of 3a4eaaa. Other files in the working tree (cell schematics, views) were being changed at the time, which is why the tables' first lines mark their commits as dirty. The sweep overrides every device size of the schematic, so only its connections enter the results.
+Other files in the working tree were being changed while the sweeps and the comparison ran, which is why the tables' first lines mark their commits as dirty. The sweep code is that of commit 701d87a in both. The sweep overrides every device size of the schematic, so only its connections enter the results, and commit a782667 changed sizes only. The comparison's extracted row is the layout drawn from the schematics of commit a782667.
 
 Not run
 -------
 
-- Swing admission for points outside the ten best of each ranking.
+- Swing admission for the LSUP_TSCC points outside the ten best.
 - Delay and energy at the slow corner, and any Monte Carlo or threshold-shift study like the reference study's section III.B.
 - The sweep on extracted netlists, or with an estimate of wiring capacitance.
-- The swing box on the extracted LSUP_TSCC as part of a committed run.
+- The swing box on the extracted LSUP_TSCC within this study.
+- Other sizes of LSDN's output inverter on this grid.
 - The kit's sg13g2_LevelDown beside LSDN.
 - Widths below the kit's minimums, and loads other than 5 fF.
