@@ -28,6 +28,17 @@ The corners are those of the specification's limits file. Each run loads the kit
 
 The inputs are ideal sources, so the tables hold no driver's own output resistance. This is the same waveform that ``signoff run`` uses when it simulates an arc again.
 
+Two supplies
+------------
+
+Each pin swings between the voltages of its related ground and power pins, or of the level that its logical view gives. LSUP_TSCC's A swings to VDD and its Y to VDDH. LSDN has no VDDH pin, but its A is driven to VDDH (``level = "VDDH"`` in ``cells/LSDN/LSDN.toml``, and ``input_signal_level : VDDH`` in the Liberty). Every threshold is a share of the pin's own swing, and pin capacitance is charge over that swing.
+
+Energy is booked to each power supply apart, so LSUP_TSCC has internal_power groups for VDD and for VDDH. On a rise the load's C·V² is taken off the output's own supply at that supply's voltage. An input's gate leakage is booked to its own supply, and for LSDN, which has no VDDH pin, that share goes to VDD.
+
+An up-shifter's output settles much more slowly than a gate's at the heaviest load and the slow corner (up to 14.7 ns at 0.15 pF for LSUP_TSCC before it was drawn), so a cell's logical view may set its own wait after each event (``[characterise]`` with ``settle_ns`` and ``settle_ns_per_pf``). LSUP_TSCC waits 6 ns plus 120 ns for each pF of load. A shorter wait cut its energy short by up to 8 %.
+
+Both shifters carry ``is_level_shifter``, ``level_shifter_type`` (LH or HL) and ``level_shifter_data_pin`` on A. OpenSTA reads them, and the library's voltage_map lists VDD, VDDH and VSS.
+
 Stimulus
 --------
 

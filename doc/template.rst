@@ -75,7 +75,9 @@ VDDH is brought out as a Metal2 pin over the N+ strip, from y = 4.80 to 5.54 um.
 Edges
 -----
 
-Nothing but the rails, the LV NWell band and the pSD band reaches a cell's side. Other shapes keep half the kit's spacing from the left and right edges.
+Nothing but the rails, the LV NWell band and the pSD band reaches a cell's side.
+
+TAP has no pSD band over its NWell tie, but it carries a pSD strip along its top edge, as deep as pSD.a (0.31 um). Without it, where a TAP in one row ended at the same x as a TAP in the row above began, the two rows' bands met only at a corner, which breaks pSD.a and pSD.b. The abutment check of ``signoff run`` found this once LSUP_TSCC's width put two TAPs in that position. Keeping every cell's band 0.155 um below the top edge instead was tried and fails pSD.i, because C2's PMOS gates reach 9.79 um and need the band 0.30 um beyond them. TAP's NWell tie now ends at 9.585 um, pSD.d (0.18 um) below the strip. Other shapes keep half the kit's spacing from the left and right edges.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +113,7 @@ Nothing but the rails, the LV NWell band and the pSD band reaches a cell's side.
 Taps
 ----
 
-Cells are tapless. TAP (0.96 um, two sites) carries a substrate tie column from y = 0.30 to 7.25 um and an NWell tie column from 7.82 to 9.78 um, each strapped on Metal1 to its rail. LU.a and LU.b allow at most 20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ in the PWell to a substrate tie. The tie columns span nearly the whole height, so the distance is almost all horizontal, and a TAP is placed at each row end and at most 36 um apart along a row, which keeps every device within 18 um of one. The two-supply cells tie their own island to VDDH and carry their own guard ring, so they need no more of TAP than any other cell.
+Cells are tapless. TAP (0.96 um, two sites) carries a substrate tie column from y = 0.30 to 7.25 um and an NWell tie column from 7.82 to 9.585 um, each strapped on Metal1 to its rail. LU.a and LU.b allow at most 20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ in the PWell to a substrate tie. The tie columns span nearly the whole height, so the distance is almost all horizontal, and a TAP is placed at each row end and at most 36 um apart along a row, which keeps every device within 18 um of one. The two-supply cells tie their own island to VDDH and carry their own guard ring, so they need no more of TAP than any other cell.
 
 Why 24 tracks
 -------------

@@ -185,11 +185,10 @@ def fit_to_template(layout, cell, pad):
     box = cell.bbox_per_layer(layout.layer(*BOUNDARY))
     if box.empty() or box.left != 0 or box.bottom != 0 or box.top != t.HEIGHT:
         raise RuntimeError(f"unexpected outline {box}")
-    band = db.Region(db.Box(0, t.Y_NW, box.right, t.HEIGHT))
-    for spec in (NWELL, PSD):
+    for spec, (low, high) in ((NWELL, (t.Y_NW, t.HEIGHT)), (PSD, t.PSD_BAND)):
         shapes = cell.shapes(layout.layer(*spec))
         shapes.clear()
-        shapes.insert(band)
+        shapes.insert(db.Box(0, low, box.right, high))
 
     # SIGNAL PINS
     # Magic takes a port only from a pin rectangle under the label, and its LEF has that

@@ -51,9 +51,9 @@ class LayoutError(RuntimeError):
 
 # SCHEMATIC
 
-def devices(cell):
+def devices(cell, path=None):
     """{name: (model, w, l, ng)} of the cell's CDL, sizes in nm."""
-    path = os.path.join(ROOT, "cells", cell, f"{cell}.cdl")
+    path = path or os.path.join(ROOT, "cells", cell, f"{cell}.cdl")
     with open(path) as handle:
         ports, body = subcircuit(handle.read(), cell, path)
     found = {}
@@ -180,7 +180,7 @@ def rails(c, width):
 
 def lv_band(c, width):
     c.box("NWell", 0, t.Y_NW, width, t.HEIGHT)
-    c.box("pSD", 0, t.Y_NW, width, t.HEIGHT)
+    c.box("pSD", 0, t.PSD_BAND[0], width, t.PSD_BAND[1])
 
 
 def grid_pin(c, net, x, y, x_range, half=PAD // 2):
@@ -202,9 +202,9 @@ def round_up(value, step):
 
 # LSUP_TSCC
 
-def draw_lsup_tscc(layout):
+def draw_lsup_tscc(layout, schematic=None):
     cell = "LSUP_TSCC"
-    parts = devices(cell)
+    parts = devices(cell, schematic)
     for name in ("MN1", "MN2", "MN3", "MN4"):
         size_check(cell, name, parts[name][1], parts[name][3], HV_NMOS_FINGER)
     for name in ("MN1", "MN2"):
@@ -388,9 +388,9 @@ def draw_lsup_tscc(layout):
 
 # LSDN
 
-def draw_lsdn(layout):
+def draw_lsdn(layout, schematic=None):
     cell = "LSDN"
-    parts = devices(cell)
+    parts = devices(cell, schematic)
     size_check(cell, "MN1", parts["MN1"][1], parts["MN1"][3], HV_NMOS_FINGER)
     size_check(cell, "MN2", parts["MN2"][1], parts["MN2"][3], t.LV_NMOS_HIGH - t.HV_NMOS_ACTIV[1])
     band = t.HV_PMOS_LV_BAND
@@ -473,7 +473,7 @@ DRAW = {"LSUP_TSCC": draw_lsup_tscc, "LSDN": draw_lsdn}
 layout = db.Layout()
 layout.dbu = t.DBU_UM
 layout.technology_name = "sg13g2"
-top = DRAW[cell](layout).cell  # noqa: F821  (set by -rd cell=...)
+top = DRAW[cell](layout, globals().get("cdl")).cell  # noqa: F821  (set by -rd cell=..., and -rd cdl=... in tests)
 for child in [index for index in layout.each_cell_top_down() if index != top.cell_index()]:
     layout.delete_cell(child)
 layout.write(out)  # noqa: F821  (set by -rd out=...)

@@ -69,7 +69,7 @@ def draw(layout):
 
     # LV NWELL BAND
     c.box("NWell", 0, t.Y_NW, WIDTH, t.HEIGHT)
-    c.box("pSD", 0, t.Y_NW, WIDTH, t.HEIGHT)
+    c.box("pSD", 0, t.PSD_BAND[0], WIDTH, t.PSD_BAND[1])
     device(layout, c, "pmos", {"w": "1.2u", "l": "0.13u", "ng": "1"}, 1400, t.LV_PMOS_LOW)
     hv_w = t.HV_PMOS_LV_BAND[1] - t.HV_PMOS_LV_BAND[0]
     device(layout, c, "pmosHV", {"w": f"{hv_w / 1000}u", "l": "0.4u", "ng": "1"}, 3300, t.HV_PMOS_LV_BAND[0])

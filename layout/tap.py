@@ -12,7 +12,7 @@ from ubex.draw import Canvas, db  # noqa: E402
 # TIE COLUMN, centred in the cell
 TIE_WIDTH = 300
 PTAP_Y = (300, t.LV_NMOS_HIGH - 20)          # NW.f 0.24 below the LV NWell
-NTAP_Y = (t.Y_NW + 240, t.HEIGHT - 300)      # NW.e 0.24 inside the LV NWell
+NTAP_Y = (t.Y_NW + 240, t.TAP_PSD_STRIP[0] - 185)  # NW.e 0.24 inside the LV NWell, pSD.d 0.18 below the strip
 PSD_OVER_PTAP = 30                           # pSD.c1
 STRAP_WIDTH = 220
 
@@ -27,6 +27,9 @@ def draw(layout, name="TAP"):
 
     # WELLS
     c.box("NWell", 0, t.Y_NW, width, height)
+
+    # PSD STRIP along the top edge
+    c.box("pSD", 0, t.TAP_PSD_STRIP[0], width, t.TAP_PSD_STRIP[1])
 
     # SUBSTRATE TIE
     c.box("Activ", x0, PTAP_Y[0], x1, PTAP_Y[1])

@@ -40,7 +40,8 @@ CENTRE_Y = HEIGHT // 2
 
 # LV NWELL BAND, tied to VDD by TAP, shared with the flipped row above
 Y_NW = 7580                   # NW.b1 1.80 above the island
-PSD_BAND = (Y_NW, HEIGHT)     # shared pSD over the lv PMOS
+PSD_BAND = (Y_NW, HEIGHT)     # pSD over the lv PMOS, shared with the flipped row above
+TAP_PSD_STRIP = (HEIGHT - 310, HEIGHT)  # pSD.a; TAP's share of the band, so the band never breaks at a row edge
 LV_PMOS_LOW = 7890            # NW.c 0.31
 LV_NMOS_HIGH = Y_NW - 310     # NW.d 0.31
 HV_PMOS_LV_BAND = (8200, 9030)  # NW.c1 0.62 above Y_NW, TGO 0.43 + 0.62 below the top edge

@@ -1,0 +1,83 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "shifter_layout"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+
+def draw(cell, out, cdl=None):
+    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "shifters.py"), "-rd", f"cell={cell}", "-rd", f"out={out}"]
+    if cdl is not None:
+        command += ["-rd", f"cdl={cdl}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+    return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=120)
+
+
+def schematic(tmp_path, cell, replace=None):
+    text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    if replace:
+        old, new = replace
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / f"{cell}.cdl"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("cell", ["LSUP_TSCC", "LSDN"])
+def test_cell_is_drawn_with_its_pins_on_the_site(tmp_path, cell):
+    out = tmp_path / f"{cell}.gds"
+    result = draw(cell, out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    assert top.name == cell
+    boundary = top.bbox_per_layer(layout.layer(189, 0))
+    assert boundary.bottom == 0 and boundary.top == 10080 and boundary.width() % 480 == 0
+    labels = {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+              if shape.is_text()}
+    ports = re.search(r"\.SUBCKT \S+ (.*)", (ROOT / "cells" / cell / f"{cell}.cdl").read_text()).group(1).split()
+    assert labels == set(ports)
+    assert len(list(layout.each_cell())) == 1
+
+
+# A finger just past each band's limit, and schematics the script cannot draw
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("LSUP_TSCC", "MN1 N1 AN VSS VSS sg13_hv_nmos m=1 w=2.4u l=450n ng=4",
+     "MN1 N1 AN VSS VSS sg13_hv_nmos m=1 w=2.44u l=450n ng=4", "610 nm fingers; the band holds at most 600 nm"),
+    ("LSUP_TSCC", "MP1 N1 N2 VDDH VDDH sg13_hv_pmos m=1 w=300n",
+     "MP1 N1 N2 VDDH VDDH sg13_hv_pmos m=1 w=510n", "510 nm fingers; the band holds at most 500 nm"),
+    ("LSUP_TSCC", "MN0 AN A VSS VSS sg13_lv_nmos m=1 w=620n",
+     "MN0 AN A VSS VSS sg13_lv_nmos m=1 w=630n", "630 nm fingers; the band holds at most 620 nm"),
+    ("LSUP_TSCC", "MN1 N1 AN VSS VSS sg13_hv_nmos m=1 w=2.4u l=450n ng=4",
+     "MN1 N1 AN VSS VSS sg13_hv_nmos m=1 w=1.5u l=450n ng=3", "one finger or an even number"),
+    ("LSUP_TSCC", "MN3 YN N1 VSS VSS sg13_hv_nmos m=1", "MN3 YN N1 VSS VSS sg13_hv_nmos m=2", "draw fingers with ng"),
+    ("LSUP_TSCC", "MN3 YN N1 VSS VSS sg13_hv_nmos", "MN3 YN N1 VSS VSS nokit_nmos", "which no PCell here draws"),
+    ("LSDN", "MP1 AN A VDD VDD sg13_hv_pmos m=1 w=1.66u l=400n ng=2",
+     "MP1 AN A VDD VDD sg13_hv_pmos m=1 w=1.68u l=400n ng=2", "one or two fingers, each fitting the band"),
+])
+def test_schematic_past_a_limit_fails(tmp_path, cell, old, new, message):
+    result = draw(cell, tmp_path / "out.gds", schematic(tmp_path, cell, (old, new)))
+    assert result.returncode != 0 or not (tmp_path / "out.gds").exists()
+    assert message in result.stdout + result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_missing_schematic_fails(tmp_path):
+    result = draw("LSDN", tmp_path / "out.gds", tmp_path / "absent.cdl")
+    assert "absent.cdl" in result.stdout + result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_garbled_size_fails(tmp_path):
+    cdl = schematic(tmp_path, "LSDN", ("MN1 AN A VSS VSS sg13_hv_nmos m=1 w=300n", "MN1 AN A VSS VSS sg13_hv_nmos m=1 w=wide"))
+    result = draw("LSDN", tmp_path / "out.gds", cdl)
+    assert "not a number" in result.stdout + result.stderr
+    assert not (tmp_path / "out.gds").exists()
