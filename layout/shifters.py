@@ -25,23 +25,24 @@ M1_W = 160
 M1_S = 180
 M2_W = 200
 M2_S = 210
-PAD = 290                 # Via1 with 50 nm of metal on every side
+PAD = 290                 # a pin pad round a via, 50 nm of metal beyond it
 CONT_PAD = 260            # Cont with 50 nm of Metal1 on every side
 POLY_PAD = 300            # Cont with 70 nm of GatPoly on every side (Cnt.d)
+MIN_AREA_REACH = 215      # 0.21 x 0.43 um of Metal1 on a lone via (M1.d, 0.09 um2)
+AREA_RISE = 220           # 0.26 x 0.35 um on a gate contact under a lone via
+
+# DEVICE RULES, in nm
 CONT_TO_ACTIV = 140       # Cnt.e
 TGO_OVER_POLY = 340       # TGO.c
 TGO_TO_ACTIV = 270        # TGO.b
 ACTIV_SPACE = 210         # Act.b
 POLY_TO_ACTIV = 70        # Gat.d
 ENDCAP = 180              # Gat.c, as the PCells draw it
-THIN_TO_TGO = 270 + 270   # an lv Activ beside an hv one: TGO.a inside, TGO.b outside
+PSD_TO_N_GATE = 300       # pSD.j
 
 # LIMITS OF ONE FINGER, set by the bands
 HV_NMOS_FINGER = 600      # room above the Activ for a gate contact inside the band's TGO
 ISLAND_PMOS_MAX = 500     # the same inside the island
-MIN_AREA_REACH = 215      # 0.21 x 0.43 um of Metal1 on a lone via (M1.d, 0.09 um2)
-AREA_RISE = 220           # 0.26 x 0.35 um on a gate contact under a lone via
-PSD_TO_N_GATE = 300       # pSD.j
 LV_NMOS_TOP_W = t.LV_NMOS_HIGH - (t.GUARD_HIGH[1] + 30 + PSD_TO_N_GATE)
 
 
