@@ -108,7 +108,8 @@ update-views: views
 study: setup
 	$(PY) -m ubex.shifter_sweep LSUP_TSCC LSDN --table-dir doc
 
-study-compare: setup
+# The comparison runs the extracted LSUP_TSCC, so it waits for the current layout's netlist and LEF.
+study-compare: setup build/extracted/LSUP_TSCC.spice build/lef/LSUP_TSCC.lef
 	$(PY) -m ubex.shifter_sweep --compare --table-dir doc
 
 # SIGN-OFF
