@@ -65,13 +65,14 @@ def test_cell_is_drawn_with_its_pins_on_the_site(tmp_path, cell):
 ])
 def test_schematic_past_a_limit_fails(tmp_path, cell, old, new, message):
     result = draw(cell, tmp_path / "out.gds", schematic(tmp_path, cell, (old, new)))
-    assert result.returncode != 0 or not (tmp_path / "out.gds").exists()
+    assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert not (tmp_path / "out.gds").exists()
 
 
 def test_missing_schematic_fails(tmp_path):
     result = draw("LSDN", tmp_path / "out.gds", tmp_path / "absent.cdl")
+    assert result.returncode != 0
     assert "absent.cdl" in result.stdout + result.stderr
     assert not (tmp_path / "out.gds").exists()
 
@@ -79,5 +80,6 @@ def test_missing_schematic_fails(tmp_path):
 def test_garbled_size_fails(tmp_path):
     cdl = schematic(tmp_path, "LSDN", ("MN1 AN A VSS VSS sg13_hv_nmos m=1 w=300n", "MN1 AN A VSS VSS sg13_hv_nmos m=1 w=wide"))
     result = draw("LSDN", tmp_path / "out.gds", cdl)
+    assert result.returncode != 0
     assert "not a number" in result.stdout + result.stderr
     assert not (tmp_path / "out.gds").exists()
