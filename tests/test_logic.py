@@ -119,6 +119,83 @@ def test_c2_plan_visits_each_change_once(pin):
     assert initial == logic.start(cell)
 
 
+# MUTEX2
+
+def mutex():
+    return logic.load(ROOT / "cells/MUTEX2/MUTEX2.toml", "MUTEX2")
+
+
+def test_mutex_reachable_states():
+    states = logic.reachable(mutex())
+    assert set(states) == {
+        logic.State((0, 0), (0, 0)), logic.State((1, 0), (1, 0)), logic.State((0, 1), (0, 1)),
+        logic.State((1, 1), (1, 0)), logic.State((1, 1), (0, 1)),
+    }
+    assert states[logic.State((1, 1), (1, 0))] == ("R1", "R2")
+    assert states[logic.State((1, 1), (0, 1))] == ("R2", "R1")
+
+
+def test_mutex_requests_together_from_idle_are_unknown():
+    cell = mutex()
+    assert "H H : L L : X X" in cell.statetable["table"]
+    assert logic.settle(cell, (1, 1), (0, 0)) == (None, None)
+    assert logic.outputs(cell, logic.State((1, 1), (None, None))) == {"G1": None, "G2": None}
+
+
+def test_mutex_one_change_at_a_time_never_reaches_the_unknown_row():
+    cell = mutex()
+    for state in logic.reachable(cell):
+        assert None not in state.nodes
+        assert None not in logic.outputs(cell, state).values()
+        assert logic.outputs(cell, state) != {"G1": 1, "G2": 1}
+
+
+def test_mutex_arcs():
+    assert logic.arcs(mutex()) == {("R1", "G1"): "positive_unate", ("R1", "G2"): "negative_unate",
+                                   ("R2", "G1"): "negative_unate", ("R2", "G2"): "positive_unate"}
+
+
+@pytest.mark.parametrize("pin, other", [("R1", "R2"), ("R2", "R1")])
+def test_mutex_falling_request_hands_over_to_the_waiting_one(pin, other):
+    cell = mutex()
+    mine, theirs = ("G1", "G2") if pin == "R1" else ("G2", "G1")
+    found = {(change.before, change.edge): change.switched for change in logic.changes(cell) if change.pin == pin}
+    waiting = logic.State((1, 1), (1, 0) if pin == "R1" else (0, 1))
+    assert dict(found[waiting, 0]) == {mine: 0, theirs: 1}
+    alone = logic.State((1, 0) if pin == "R1" else (0, 1), (1, 0) if pin == "R1" else (0, 1))
+    assert dict(found[alone, 0]) == {mine: 0}
+    assert dict(found[logic.State((0, 0), (0, 0)), 1]) == {mine: 1}
+    assert found[logic.State((1, 1), (0, 1) if pin == "R1" else (1, 0)), 0] == ()
+
+
+@pytest.mark.parametrize("pin", ["R1", "R2"])
+def test_mutex_plan_visits_each_change_once(pin):
+    cell = mutex()
+    initial, events = logic.plan(cell, pin)
+    switching = {(change.before, change.edge) for change in logic.changes(cell) if change.pin == pin and change.switched}
+    assert len(switching) == 3
+    state, measured = initial, []
+    for moved, level, change in events:
+        if change is not None:
+            assert change.before == state
+            measured.append(change)
+        state = logic.flip(cell, state, moved)
+    assert sorted((change.before, change.edge) for change in measured if change.switched) == sorted(switching)
+    assert sorted(change.edge for change in measured if not change.switched) == [0, 1]
+
+
+def test_unknown_row_that_one_change_reaches_fails():
+    with pytest.raises(logic.LogicError, match="REACHES_X: changing R1 one at a time from power-up leaves an unknown state at R1=1 R2=0"):
+        logic.reachable(case("REACHES_X"))
+
+
+@pytest.mark.parametrize("name", ["TAP", "C2", "LSUP_TSCC", "LSDN", "MUTEX2"])
+def test_every_cell_description_loads(name):
+    cell = logic.load(ROOT / f"cells/{name}/{name}.toml", name)
+    if not cell.physical:
+        assert logic.arcs(cell)
+
+
 # OTHER CELLS
 
 @pytest.mark.parametrize("name, expected", [
@@ -143,6 +220,7 @@ def test_nand2_states_and_outputs():
 @pytest.mark.parametrize("name, message", [
     ("GARBLED_ROW", "cannot read the statetable row 'H H : H'"),
     ("BAD_LEVEL", "'X' in row 'H X : - : H' is not H, L or -"),
+    ("BAD_NEXT", "'Z' in row 'H H : - : Z' is not H, L, N, X or -"),
     ("UNKNOWN_PIN", r"the function of Y names \['C'\]"),
     ("NO_SUPPLIES", r"no \[supplies\] table"),
 ])

@@ -238,8 +238,8 @@ def row_words(cell, row):
         if word not in ("H", "L", "-"):
             raise LogicError(f"{cell.name}: {word!r} in row {row!r} is not H, L or -")
     for word in parts[2]:
-        if word not in ("H", "L", "N", "-"):
-            raise LogicError(f"{cell.name}: {word!r} in row {row!r} is not H, L, N or -")
+        if word not in ("H", "L", "N", "X", "-"):
+            raise LogicError(f"{cell.name}: {word!r} in row {row!r} is not H, L, N, X or -")
     return parts
 
 
@@ -302,9 +302,15 @@ def reachable(cell):
         state = queue.popleft()
         for pin in cell.inputs:
             after = flip(cell, state, pin)
-            if after not in paths:
-                paths[after] = paths[state] + (pin,)
-                queue.append(after)
+            if after in paths:
+                continue
+            paths[after] = paths[state] + (pin,)
+            # an X row is meant for inputs that change together, never for one change at a time
+            if None in after.nodes or None in outputs(cell, after).values():
+                levels = " ".join(f"{name}={level}" for name, level in zip(cell.inputs, after.vector))
+                raise LogicError(f"{cell.name}: changing {', '.join(paths[after])} one at a time from power-up leaves "
+                                 f"an unknown state at {levels}")
+            queue.append(after)
     return paths
 
 
