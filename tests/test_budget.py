@@ -42,3 +42,11 @@ def test_planned_library_within_budget():
 
 def test_physical_cell_costs_nothing():
     assert characterise.count(["TAP"], characterise.corners()) == (0, 0)
+
+
+def test_mutex_costs_what_c2_costs():
+    corners = characterise.corners()
+    runs, transients = characterise.count(["MUTEX2"], corners)
+    assert transients == per_input() * PLANNED_INPUTS["MUTEX2"] * len(corners) == 100
+    assert runs == 24
+    assert (runs, transients) == characterise.count(["C2"], corners)

@@ -148,8 +148,8 @@ def test_settled_on_the_wrong_rail_fails():
 # TABLES
 
 def arc(edge, state, delay, energy):
-    return {"pin": "A", "output": "Y", "edge": edge, "state": list(state), "delay": delay, "slew": delay / 2,
-            "energy": {"VDD": energy}}
+    return {"pin": "A", "output": "Y", "edge": edge, "state": list(state), "side": "B" if state[1] else "!B",
+            "delay": delay, "slew": delay / 2, "energy": {"VDD": energy}}
 
 
 def results(order=1, leave_out=None):
@@ -183,6 +183,35 @@ def test_combine_takes_the_slower_side_state(order):
     assert np.array(rise["slew"]) == pytest.approx(np.array(expected) / 2, rel=1e-12, abs=0)
     assert np.array(rise["energy:VDD"]) == pytest.approx(np.array(expected) * 2e-4, rel=1e-12, abs=0)
     assert figures["tables"]["A>Y:0"]["delay"] == [[3e-10] * 5] * 5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_keeps_each_side_state_apart(order):
+    sides = characterise.combine("C2", results(order))["sides"]
+    assert set(sides) == {"A>Y:1", "A>Y:0"}
+    assert set(sides["A>Y:1"]) == {"B", "!B"} and set(sides["A>Y:0"]) == {"!B"}
+    base = np.array([[1e-10 * (1 + slew + 0.1 * load) for load in range(5)] for slew in range(5)])
+    odd = np.add.outer(range(5), range(5)) % 2 == 1
+    assert np.array(sides["A>Y:1"]["B"]["delay"]) == pytest.approx(np.where(odd, base, 0.5 * base), rel=1e-12, abs=0)
+    assert np.array(sides["A>Y:1"]["!B"]["delay"]) == pytest.approx(np.where(odd, 0.5 * base, base), rel=1e-12, abs=0)
+    assert np.array(sides["A>Y:1"]["!B"]["slew"]) == pytest.approx(np.where(odd, 0.25 * base, 0.5 * base), rel=1e-12, abs=0)
+
+
+def test_combine_with_a_side_point_no_run_measured_fails():
+    found = results()
+    found[1]["loads"][3]["arcs"] = [arc for arc in found[1]["loads"][3]["arcs"] if arc["side"] != "B"]
+    with pytest.raises(characterise.CharacteriseError, match="the delay table of A>Y:1 when B has points that no run measured"):
+        characterise.combine("C2", found)
+
+
+def test_side_state_names_the_other_inputs():
+    cell = logic.load(ROOT / "cells/MUTEX2/MUTEX2.toml", "MUTEX2")
+    found = {(change.pin, change.before, change.edge): characterise.side_text(cell, change) for change in logic.changes(cell)}
+    assert found["R1", logic.State((1, 1), (1, 0)), 0] == "R2"
+    assert found["R1", logic.State((1, 0), (1, 0)), 0] == "!R2"
+    assert found["R2", logic.State((1, 1), (1, 0)), 0] == "R1"
+    buffer = shifter("LSDN")
+    assert {characterise.side_text(buffer, change) for change in logic.changes(buffer)} == {""}
 
 
 def test_combine_quiet_energy_and_capacitance():
@@ -526,3 +555,23 @@ def test_down_shifter_job_on_its_schematic(tmp_path):
     assert 1e-15 < result["loads"][0]["capacitance"][0]["farads"] < 20e-15
     deck = (tmp_path / "job" / "run.sp").read_text()
     assert re.search(r"(?m)^va a 0 pwl\(.* 3\.3 ", deck)
+
+
+# MUTEX2 IN NGSPICE
+
+@pytest.mark.slow
+def test_mutex_job_on_its_schematic(tmp_path):
+    netlist = (CASES / "MUTEX2.spice").resolve()
+    typ = next(corner for corner in characterise.corners() if corner.name == "typ")
+    result = characterise.run_job(characterise.Job("MUTEX2", typ, "R1", 0, netlist), tmp_path / "job")
+    lightest = {(arc["output"], arc["edge"], arc["side"]): arc for arc in result["loads"][0]["arcs"]}
+    assert set(lightest) == {("G1", 1, "!R2"), ("G1", 0, "!R2"), ("G1", 0, "R2"), ("G2", 1, "R2")}
+    assert all(0.1e-9 < arc["delay"] < 0.5e-9 for arc in lightest.values())
+
+    # R1 falls with R2 waiting: G1 is down before G2 comes up
+    assert lightest["G1", 0, "R2"]["delay"] < lightest["G2", 1, "R2"]["delay"]
+    assert {item["edge"] for item in result["loads"][0]["capacitance"] if not item["switched"]} == {0, 1}
+
+    leakage = characterise.run_leakage("MUTEX2", typ, netlist, tmp_path / "leakage")["leakage"]
+    assert set(leakage) == {"!R1&!R2&!G1&!G2", "R1&!R2&G1&!G2", "!R1&R2&!G1&G2", "R1&R2&G1&!G2", "R1&R2&!G1&G2"}
+    assert all(0 < watts["VDD"] < 1e-8 for watts in leakage.values())

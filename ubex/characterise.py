@@ -330,8 +330,14 @@ def measure(job, cell, initial, events, timing, waves, load_pf):
             if out_level:
                 stored[cell.related(output, "power")] -= load_pf * 1e-12 * (high - low) ** 2
             found["arcs"].append({"pin": pin, "output": output, "edge": out_level, "state": list(change.before.vector),
-                                  "delay": point - middle, "slew": slew, "energy": stored})
+                                  "side": side_text(cell, change), "delay": point - middle, "slew": slew, "energy": stored})
     return found
+
+
+def side_text(cell, change):
+    """The other inputs' levels before the change, as a Liberty when condition."""
+    levels = [(pin, level) for pin, level in zip(cell.inputs, change.before.vector) if pin != change.pin]
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels)
 
 
 def run_job(job, folder):
@@ -455,18 +461,25 @@ def count(names, corner_list):
     return runs, transients
 
 
+def unmeasured():
+    return np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan)
+
+
 def combine(cell, results):
-    """Tables, capacitance and quiet energy of one cell at one corner from its job results."""
-    tables, quiet, capacitance = {}, {}, {}
+    """Tables, each side state's delay and slew, capacitance and quiet energy of one cell at one corner from its job results."""
+    tables, sides, quiet, capacitance = {}, {}, {}, {}
     for result in sorted(results, key=lambda result: (result["pin"], result["slew"])):
         for load_at, figures in enumerate(result["loads"]):
             for arc in figures["arcs"]:
                 key = f"{arc['pin']}>{arc['output']}:{arc['edge']}"
                 kinds = {"delay": arc["delay"], "slew": arc["slew"]} | {f"energy:{supply}": joules for supply, joules in arc["energy"].items()}
-                entry = tables.setdefault(key, {kind: np.full((len(SLEWS_NS), len(LOADS_PF)), np.nan) for kind in kinds})
+                entry = tables.setdefault(key, {kind: unmeasured() for kind in kinds})
                 for kind, value in kinds.items():
                     # Several side states: the slowest, and the most energy
                     entry[kind][result["slew"], load_at] = np.fmax(entry[kind][result["slew"], load_at], value)
+                side = sides.setdefault(key, {}).setdefault(arc["side"], {"delay": unmeasured(), "slew": unmeasured()})
+                for kind in side:
+                    side[kind][result["slew"], load_at] = np.fmax(side[kind][result["slew"], load_at], arc[kind])
             if load_at == 0:
                 for item in figures["quiet"]:
                     for supply, joules in item["joules"].items():
@@ -481,12 +494,18 @@ def combine(cell, results):
             if np.isnan(values).any():
                 raise CharacteriseError(f"{cell}: the {kind} table of {key} has points that no run measured")
             entry[kind] = values.tolist()
+    for key, found in sides.items():
+        for when, entry in found.items():
+            for kind, values in entry.items():
+                if np.isnan(values).any():
+                    raise CharacteriseError(f"{cell}: the {kind} table of {key} when {when} has points that no run measured")
+                entry[kind] = values.tolist()
     for key, row in quiet.items():
         if np.isnan(row).any():
             raise CharacteriseError(f"{cell}: the quiet energy of {key} has slews that no run measured")
         quiet[key] = row.tolist()
     capacitance = {pin: {edge: float(np.mean(values)) for edge, values in edges.items()} for pin, edges in capacitance.items()}
-    return {"tables": tables, "quiet": quiet, "capacitance": capacitance}
+    return {"tables": tables, "sides": sides, "quiet": quiet, "capacitance": capacitance}
 
 
 def characterise(names, corner_list, extracted, out, workers):
