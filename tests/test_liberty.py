@@ -378,3 +378,148 @@ def test_opensta_and_yosys_read_the_two_supply_library(tmp_path, corner):
     assert run.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
     assert f"Imported {len(names)} cell types from liberty file." in output, output
+
+
+# MUTEX2
+# tests/cases/liberty/MUTEX2.json holds a characterisation of the schematic at three significant digits
+AREAS["MUTEX2"] = 20.16
+
+
+def mutex_figures(corner=CORNER):
+    return shifter_figures("MUTEX2", corner)
+
+
+@pytest.fixture
+def mutex(tmp_path):
+    return parse_liberty(write_shifters(tmp_path, ("TAP", "C2", "MUTEX2")).read_text()).get_group("cell", "MUTEX2")
+
+
+def timings(cell, output):
+    """(related pin, when, sense, tables) of each timing group of the output, in order."""
+    found = []
+    for group in pins(cell)[output].get_groups("timing"):
+        when = group.get_attributes("when")
+        kinds = tuple(kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if group.get_groups(kind))
+        found.append((group["related_pin"].value, when[0].value if when else None, group["timing_sense"], kinds))
+    return found
+
+
+def test_mutex_pins_and_rails(mutex):
+    pg_pins = {group.args[0]: (group["voltage_name"], group["pg_type"]) for group in mutex.get_groups("pg_pin")}
+    assert pg_pins == {"VDD": ("VDD", "primary_power"), "VSS": ("VSS", "primary_ground")}
+    found = pins(mutex)
+    assert sorted(found) == ["G1", "G2", "R1", "R2"]
+    for pin in found.values():
+        assert (pin["related_power_pin"], pin["related_ground_pin"]) == ("VDD", "VSS")
+    assert mutex["area"] == 20.16
+
+
+def test_mutex_statetable_keeps_the_unknown_row(mutex):
+    table = mutex.get_group("statetable")
+    assert table.args == ["R1 R2", "IQ1 IQ2"]
+    rows = [row.strip() for row in table["table"].value.replace("\\\n", "").split(",")]
+    assert rows == ["L L : - - : L L", "H L : - - : H L", "L H : - - : L H",
+                    "H H : L L : X X", "H H : H L : N N", "H H : L H : N N"]
+    found = pins(mutex)
+    assert (found["G1"]["state_function"], found["G2"]["state_function"]) == ("IQ1", "IQ2")
+
+
+BOTH = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def test_mutex_arcs_with_sense_and_when(mutex):
+    assert timings(mutex, "G1") == [("R1", None, "positive_unate", BOTH), ("R1", "!R2", "positive_unate", BOTH),
+                                    ("R1", "R2", "positive_unate", BOTH[2:]), ("R2", None, "negative_unate", BOTH[:2])]
+    assert timings(mutex, "G2") == [("R1", None, "negative_unate", BOTH[:2]), ("R2", None, "positive_unate", BOTH),
+                                    ("R2", "!R1", "positive_unate", BOTH), ("R2", "R1", "positive_unate", BOTH[2:])]
+
+
+def test_c2_arcs_need_no_condition(library):
+    groups = library.get_group("cell", "C2").get_group("pin", "Y").get_groups("timing")
+    assert [group.get_attributes("when") for group in groups] == [[], []]
+
+
+def test_mutex_tables_in_ns(mutex):
+    expected = mutex_figures()
+    groups = pins(mutex)["G1"].get_groups("timing")
+    plain, quick, waiting, handed = groups
+    fall = np.array(expected["tables"]["R1>G1:0"]["delay"])
+    alone = np.array(expected["sides"]["R1>G1:0"]["!R2"]["delay"])
+    held = np.array(expected["sides"]["R1>G1:0"]["R2"]["delay"])
+    assert values(plain, "cell_fall") == pytest.approx(np.maximum(alone, held) * 1e9, rel=1e-5)
+    assert values(quick, "cell_fall") == pytest.approx(alone * 1e9, rel=1e-5)
+    assert values(waiting, "cell_fall") == pytest.approx(held * 1e9, rel=1e-5)
+    assert values(waiting, "fall_transition") == pytest.approx(np.array(expected["sides"]["R1>G1:0"]["R2"]["slew"]) * 1e9, rel=1e-5)
+    assert values(plain, "cell_fall") == pytest.approx(fall * 1e9, rel=1e-5)
+    assert values(handed, "cell_rise") == pytest.approx(np.array(expected["tables"]["R2>G1:1"]["delay"]) * 1e9, rel=1e-5)
+    assert values(plain, "cell_rise")[0, 0] == pytest.approx(0.164)
+    assert values(waiting, "cell_fall")[0, 0] == pytest.approx(0.205)
+    assert values(quick, "cell_fall")[0, 0] == pytest.approx(0.186)
+
+
+def test_mutex_power_capacitance_and_leakage(mutex):
+    expected = mutex_figures()
+    powers = {group["related_pin"].value: group for group in pins(mutex)["G2"].get_groups("internal_power")}
+    assert set(powers) == {"R1", "R2"}
+    assert powers["R1"].get_groups("fall_power") == []
+    assert values(powers["R1"], "rise_power") == pytest.approx(np.array(expected["tables"]["R1>G2:1"]["energy:VDD"]) * 1e12, rel=1e-5)
+    assert pins(mutex)["R1"]["capacitance"] == pytest.approx((2.72e-3 + 2.53e-3) / 2, rel=1e-5)
+    found = {group["when"].value: group["value"] for group in mutex.get_groups("leakage_power")}
+    assert found == {"!R1&!R2&!G1&!G2": 325, "R1&!R2&G1&!G2": 368, "!R1&R2&!G1&G2": 368,
+                     "R1&R2&G1&!G2": 419, "R1&R2&!G1&G2": 419}
+
+
+def mutex_changed(change):
+    found = mutex_figures()
+    change(found)
+    return {"MUTEX2": found}
+
+
+def faster_default(found):
+    found["tables"]["R1>G1:0"]["delay"][2][3] = found["sides"]["R1>G1:0"]["R2"]["delay"][2][3] * (1 - 1e-6)
+
+
+def slower_side_slew(found):
+    found["sides"]["R2>G2:0"]["R1"]["slew"][4][0] = found["tables"]["R2>G2:0"]["slew"][4][0] * (1 + 1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found.pop("sides"), "MUTEX2: the characterisation has no sides"),
+    (lambda found: found["sides"]["R1>G1:0"].pop("R2"), "MUTEX2: the characterisation has no tables of R1>G1:0 when R2"),
+    (lambda found: found["sides"].pop("R2>G2:1"), "MUTEX2: the characterisation has no tables of R2>G2:1 when !R1"),
+    (lambda found: found["sides"]["R1>G1:1"]["!R2"].pop("slew"), r"the tables of R1>G1:1 when !R2 lack slew"),
+    (faster_default, "the delay of R1>G1:0 when R2 exceeds the delay of R1>G1:0 without a condition"),
+    (slower_side_slew, "the slew of R2>G2:0 when R1 exceeds the slew of R2>G2:0 without a condition"),
+], ids=["no_sides", "no_waiting_side", "no_rise_side", "side_without_slew", "default_just_faster", "side_slew_just_slower"])
+def test_bad_mutex_figures_fail(tmp_path, change, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        write_shifters(tmp_path, ("MUTEX2",), changed=mutex_changed(change))
+
+
+def test_side_equal_to_the_default_passes(tmp_path):
+    def equal(found):
+        found["tables"]["R1>G1:0"]["delay"][2][3] = found["sides"]["R1>G1:0"]["R2"]["delay"][2][3]
+        found["sides"]["R1>G1:0"]["!R2"]["delay"][2][3] = found["sides"]["R1>G1:0"]["R2"]["delay"][2][3]
+    write_shifters(tmp_path, ("MUTEX2",), changed=mutex_changed(equal))
+
+
+@pytest.mark.parametrize("corner", [CORNER, SLOW], ids=["typ", "slow"])
+def test_opensta_and_yosys_read_the_mutex(tmp_path, corner):
+    names = ("TAP", "MUTEX2", *SHIFTERS)
+    path = write_shifters(tmp_path, names, corner)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells ubex_{corner.name}/*]]\"\n"
+                      f"report_lib_cell ubex_{corner.name}/MUTEX2\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert f"cells {len(names)}" in output, output
+    assert re.search(r"(?m)^ R1 -> G1\n  combinational\n  when R2\n  v -> v$", output), output
+    assert re.search(r"(?m)^ R1 -> G2\n  combinational\n  v -> \^$", output), output
+
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert f"Imported {len(names)} cell types from liberty file." in output, output

@@ -5,6 +5,8 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from ubex import characterise, logic, views
 
 ROOT = characterise.ROOT
@@ -134,6 +136,22 @@ def logic_cell(cell, area, figures):
     for key, entry in tables.items():
         if lost := sorted({"delay", "slew", *(f"energy:{supply}" for supply in supplies)} - set(entry)):
             raise LibertyError(f"{name}: the tables of {key} lack {', '.join(lost)}")
+    conditions = side_states(cell)
+    sides = needed(figures, "sides", name) if conditions else {}
+    for (pin, output), found in conditions.items():
+        for when, edges in found.items():
+            for edge in edges:
+                key = f"{pin}>{output}:{edge}"
+                entry = sides.get(key, {}).get(when)
+                if entry is None:
+                    raise LibertyError(f"{name}: the characterisation has no tables of {key} when {when}")
+                if lost := sorted({"delay", "slew"} - set(entry)):
+                    raise LibertyError(f"{name}: the tables of {key} when {when} lack {', '.join(lost)}")
+                # the group without a condition stands for every side state, so it must be the slowest
+                for kind in ("delay", "slew"):
+                    if np.any(np.array(entry[kind]) > np.array(tables[key][kind])):
+                        raise LibertyError(f"{name}: the {kind} of {key} when {when} exceeds the {kind} of {key} "
+                                           f"without a condition")
     totals = [sum(watts.values()) for watts in leakage.values()]
     lines = [f"  cell ({name}) {{", f"    area : {number(area)};", f"    cell_leakage_power : {number(1e12 * sum(totals) / len(totals))};"]
     if cell.dont_use:
@@ -179,14 +197,10 @@ def logic_cell(cell, area, figures):
                   f'      {function[0]} : "{function[1]}";', f"      max_capacitance : {number(characterise.LOADS_PF[-1])};"]
         related = [pin for pin in cell.inputs if (pin, output) in senses]
         for pin in related:
-            rise, fall = tables.get(f"{pin}>{output}:1"), tables.get(f"{pin}>{output}:0")
-            lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {senses[pin, output]};",
-                      "        timing_type : combinational;"]
-            if rise:
-                lines += table("cell_rise", "delay_5x5", rise["delay"], 1e9, 8) + table("rise_transition", "delay_5x5", rise["slew"], 1e9, 8)
-            if fall:
-                lines += table("cell_fall", "delay_5x5", fall["delay"], 1e9, 8) + table("fall_transition", "delay_5x5", fall["slew"], 1e9, 8)
-            lines.append("      }")
+            lines += timing_group(pin, senses[pin, output], None, tables.get(f"{pin}>{output}:1"), tables.get(f"{pin}>{output}:0"))
+            for when, edges in conditions.get((pin, output), {}).items():
+                rise, fall = (sides[f"{pin}>{output}:{edge}"][when] if edge in edges else None for edge in (1, 0))
+                lines += timing_group(pin, senses[pin, output], when, rise, fall)
         for pin in related:
             rise, fall = tables.get(f"{pin}>{output}:1"), tables.get(f"{pin}>{output}:0")
             for supply in supplies:
@@ -199,6 +213,32 @@ def logic_cell(cell, area, figures):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def side_states(cell):
+    """{(input, output): {when: edges}} of the arcs where an edge has more than one side state."""
+    found = {}
+    for change in logic.changes(cell):
+        for output, level in change.switched:
+            found.setdefault((change.pin, output), {}).setdefault(characterise.side_text(cell, change), set()).add(level)
+    several = {}
+    for arc, whens in found.items():
+        edges = [edge for edges in whens.values() for edge in edges]
+        if len(edges) > len(set(edges)):
+            several[arc] = whens
+    return several
+
+
+def timing_group(pin, sense, when, rise, fall):
+    lines = ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+             "        timing_type : combinational;"]
+    if when:
+        lines.append(f'        when : "{when}";')
+    if rise:
+        lines += table("cell_rise", "delay_5x5", rise["delay"], 1e9, 8) + table("rise_transition", "delay_5x5", rise["slew"], 1e9, 8)
+    if fall:
+        lines += table("cell_fall", "delay_5x5", fall["delay"], 1e9, 8) + table("fall_transition", "delay_5x5", fall["slew"], 1e9, 8)
+    return lines + ["      }"]
 
 
 def area_um2(name):
