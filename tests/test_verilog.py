@@ -48,8 +48,6 @@ def test_physical_cell_has_no_arcs(library):
 @pytest.mark.parametrize("cell, message", [
     ("SLOWONLY", "SLOWONLY A to Y cell_rise: slew 0.08 ns lies outside the index 0.0801 to 0.2 ns"),
     ("SMALLLOAD", "SMALLLOAD A to Y cell_rise: load 0.006 pF lies outside the index 0.001 to 0.0059 pF"),
-    ("NOFALL", "NOFALL A to Y: no cell_fall table"),
-    ("NORISE", "NORISE A to Y: no cell_rise table"),
     ("SHORTROW", "cell_rise: a row of 2 values along total_output_net_capacitance for an index of 3"),
     ("FEWROWS", "cell_fall: 3 entries along input_net_transition for an index of 4"),
     ("NOSUCH", "NOSUCH: no such cell in the Liberty"),
@@ -57,6 +55,39 @@ def test_physical_cell_has_no_arcs(library):
 def test_bad_table_fails(library, cell, message):
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
         verilog.arcs(library, cell)
+
+
+# ONE EDGE AND WHEN CONDITIONS
+def test_arc_of_one_edge_has_no_delay_for_the_other(library):
+    assert verilog.arcs(library, "NOFALL") == [("A", "Y", pytest.approx(0.310), None)]
+    assert verilog.arcs(library, "NORISE") == [("A", "Y", None, pytest.approx(0.360))]
+
+
+def test_arc_of_one_edge_gets_one_delay():
+    block = verilog.specify_block([("R1", "G2", 0.295, None), ("R2", "G1", None, 0.25), ("R1", "G1", 0.2, 0.3)])
+    assert "        (R1 => G2) = 0.2950;  // G2 only rises through R1" in block.splitlines()
+    assert "        (R2 => G1) = 0.2500;  // G1 only falls through R2" in block.splitlines()
+    assert "        (R1 => G1) = (0.2000, 0.3000);" in block.splitlines()
+
+
+@pytest.fixture(scope="module")
+def conditions():
+    return verilog.read_library(CASES / "conditions.lib")
+
+
+@pytest.mark.parametrize("cell", ["SLOWER_FIRST", "SLOWER_LAST"])
+def test_group_without_condition_is_taken_in_either_order(conditions, cell):
+    assert verilog.arcs(conditions, cell) == [("A", "Y", pytest.approx(0.5), pytest.approx(0.4))]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("ONLY_WHEN", "ONLY_WHEN A to Y: only a timing group when B, and none without a condition"),
+    ("TWO_PLAIN", "TWO_PLAIN A to Y: more than one timing group without a condition for this arc"),
+    ("NO_TABLE", "NO_TABLE A to Y: no cell_rise and no cell_fall table"),
+])
+def test_bad_conditions_fail(conditions, cell, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.arcs(conditions, cell)
 
 
 def test_garbled_liberty_fails():
@@ -214,3 +245,69 @@ def test_shifters_follow_their_input_after_the_liberty_delays(shifter_library, t
         rise, fall = delays[name]
         assert [level for level, _ in changes] == ["0", "1", "0"], output
         assert [at for _, at in changes] == pytest.approx([fall, 10 + rise, 20 + fall], abs=0.0011), output
+
+
+# MUTEX2
+# label of each step of the bench, with G1 and G2 after it
+MUTEX_STEPS = [
+    ("idle", "0", "0"), ("r1", "1", "0"), ("r2_waits", "1", "0"), ("r1_falls", "0", "1"), ("r2_falls", "0", "0"),
+    ("r2", "0", "1"), ("r1_waits", "0", "1"), ("r2_falls", "1", "0"), ("r1_falls", "0", "0"),
+    ("together", "x", "x"), ("r2_falls", "1", "0"), ("r1_falls", "0", "0"),
+    ("r1_then_r2", "x", "x"), ("r1_falls", "0", "1"), ("r2_falls", "0", "0"),
+    ("r2_then_r1", "x", "x"), ("both_fall", "0", "0"),
+    ("r1_unknown", "x", "0"), ("idle", "0", "0"), ("r2", "0", "1"), ("r1_unknown", "0", "1"), ("idle", "0", "0"),
+]
+STEP = re.compile(r"STEP (\w+) R1=(\w) R2=(\w) G1=(\w) G2=(\w) start=([\d.]+) changed1=(-?[\d.]+) changed2=(-?[\d.]+)")
+
+
+@pytest.fixture
+def mutex_library(tmp_path):
+    """The typical library of MUTEX2 alone, written from the Liberty writer's case figures."""
+    folder = tmp_path / "char" / "typ"
+    folder.mkdir(parents=True)
+    shutil.copy(Path(__file__).parent / "cases" / "liberty" / "MUTEX2.json", folder)
+    path = tmp_path / "ubex_typ.lib"
+    liberty.write(characterise.Corner("typ", "tt", 1.2, 25.0), ["MUTEX2"], tmp_path / "char", path, area=lambda name: 20.0)
+    return path
+
+
+@pytest.fixture(params=["model", "view"])
+def mutex_model(request, mutex_library, tmp_path):
+    if request.param == "model":
+        return ROOT / "cells/MUTEX2/MUTEX2.v"
+    path = tmp_path / "MUTEX2.v"
+    path.write_text(verilog.view("MUTEX2", ROOT / "cells/MUTEX2/MUTEX2.v", verilog.read_library(mutex_library), mutex_library))
+    return path
+
+
+def test_mutex_grants_one_request_at_a_time(mutex_model, tmp_path):
+    output = simulate(tmp_path, mutex_model, CASES / "mutex2_bench.v")
+    assert [(step[0], step[3], step[4]) for step in STEP.findall(output)] == MUTEX_STEPS, output
+    assert "BOTH HIGH COUNT 0" in output, output
+    assert "BOTH HIGH at" not in output, output
+
+
+def test_bench_catches_a_mutex_that_grants_both(tmp_path):
+    output = simulate(tmp_path, CASES / "GRANTS_BOTH/MUTEX2.v", CASES / "mutex2_bench.v")
+    assert "BOTH HIGH at" in output
+    assert "BOTH HIGH COUNT 0" not in output
+    assert [(step[0], step[3], step[4]) for step in STEP.findall(output)] != MUTEX_STEPS
+
+
+def test_mutex_view_delays(mutex_library, tmp_path):
+    path = tmp_path / "MUTEX2.v"
+    path.write_text(verilog.view("MUTEX2", ROOT / "cells/MUTEX2/MUTEX2.v", verilog.read_library(mutex_library), mutex_library))
+    text = path.read_text()
+    paths = re.findall(r"\((R\d) => (G\d)\) = (?:\(([\d.]+), ([\d.]+)\)|([\d.]+));", text)
+    assert [path[:2] for path in paths] == [("R1", "G1"), ("R2", "G1"), ("R1", "G2"), ("R2", "G2")]
+    delays = {(related, output): (float(rise), float(fall)) if rise else float(single)
+              for related, output, rise, fall, single in paths}
+    assert delays["R1", "G1"] == pytest.approx((0.199, 0.246), abs=0.0011)
+    assert delays["R1", "G2"] == pytest.approx(0.312, abs=0.0011)
+
+    steps = STEP.findall(output := simulate(tmp_path, path, CASES / "mutex2_bench.v"))
+    moved = [(step[0], float(step[6]) - float(step[5]), float(step[7]) - float(step[5])) for step in steps]
+    assert moved[1][:2] == ("r1", pytest.approx(delays["R1", "G1"][0], abs=0.0011)), output
+    # R1 falls with R2 waiting: G1 falls, then G2 rises through its rise-only path
+    assert moved[3] == ("r1_falls", pytest.approx(delays["R1", "G1"][1], abs=0.0011), pytest.approx(delays["R1", "G2"], abs=0.0011))
+    assert moved[7] == ("r2_falls", pytest.approx(delays["R2", "G1"], abs=0.0011), pytest.approx(delays["R2", "G2"][1], abs=0.0011))

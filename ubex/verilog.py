@@ -40,10 +40,10 @@ def read_library(path):
 # ARCS
 @liberty_faults
 def arcs(library, name):
-    """Rise and fall delays in ns of every combinational arc of the cell, as (related, pin, rise, fall)."""
+    """Delays in ns of every combinational arc of the cell, as (related, pin, rise, fall), None for an edge it never makes."""
     time_ns = library.time / 1e-9
     cell = library.cell(name)
-    found = []
+    found, conditional = [], []
     for pin_group in cell.get_groups("pin"):
         for pin in (text(arg) for arg in pin_group.args):
             for timing in pin_group.get_groups("timing"):
@@ -51,24 +51,36 @@ def arcs(library, name):
                 if related is None:
                     raise VerilogError(f"{name} {pin}: a timing group has no related_pin")
                 timing_type = text(libread.single(timing, "timing_type", f"{name} {pin} timing") or "combinational")
+                when = libread.single(timing, "when", f"{name} {pin} timing")
                 for source in text(related).split():
                     where = f"{name} {source} to {pin}"
                     if timing_type != "combinational":
                         raise VerilogError(f"{where}: timing_type {timing_type} is not supported")
+                    # the group without a condition holds the slowest side state, so it alone is used
+                    if when is not None:
+                        conditional.append((source, pin, text(when)))
+                        continue
                     tables = {kind: timing.get_groups(kind) for kind in ("cell_rise", "cell_fall")}
                     for kind, groups in tables.items():
                         if len(groups) > 1:
                             raise VerilogError(f"{where}: {len(groups)} {kind} tables")
-                    if not tables["cell_rise"] or not tables["cell_fall"]:
-                        missing = [kind for kind, groups in tables.items() if not groups]
-                        raise VerilogError(f"{where}: no {' and no '.join(missing)} table")
+                    if not tables["cell_rise"] and not tables["cell_fall"]:
+                        raise VerilogError(f"{where}: no cell_rise and no cell_fall table")
                     if any((source, pin) == (arc[0], arc[1]) for arc in found):
-                        raise VerilogError(f"{where}: more than one timing group for this arc")
-                    grids = (libread.table(library, tables[kind][0], f"{where} {kind}") for kind in ("cell_rise", "cell_fall"))
-                    rise, fall = (time_ns * grid.at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF) for grid in grids)
-                    if rise < 0 or fall < 0:
-                        raise VerilogError(f"{where}: negative delay at the reference point")
-                    found.append((source, pin, rise, fall))
+                        raise VerilogError(f"{where}: more than one timing group without a condition for this arc")
+                    delays = []
+                    for kind, groups in tables.items():
+                        if not groups:
+                            delays.append(None)
+                            continue
+                        delay = time_ns * libread.table(library, groups[0], f"{where} {kind}").at(REFERENCE_SLEW_NS, REFERENCE_LOAD_PF)
+                        if delay < 0:
+                            raise VerilogError(f"{where}: negative delay at the reference point")
+                        delays.append(delay)
+                    found.append((source, pin, *delays))
+    for source, pin, when in conditional:
+        if not any((source, pin) == (arc[0], arc[1]) for arc in found):
+            raise VerilogError(f"{name} {source} to {pin}: only a timing group when {when}, and none without a condition")
     return found
 
 
@@ -101,7 +113,12 @@ def ports(code, start, where):
 
 def specify_block(delays):
     lines = ["", "    specify", f"        // delays at {REFERENCE_SLEW_NS:g} ns input slew and {REFERENCE_LOAD_PF:g} pF load"]
-    lines += [f"        ({related} => {pin}) = ({rise:.4f}, {fall:.4f});" for related, pin, rise, fall in delays]
+    for related, pin, rise, fall in delays:
+        if rise is not None and fall is not None:
+            lines.append(f"        ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+        else:
+            edge = "rise" if fall is None else "fall"
+            lines.append(f"        ({related} => {pin}) = {rise if fall is None else fall:.4f};  // {pin} only {edge}s through {related}")
     lines.append("    endspecify")
     return "\n".join(lines) + "\n"
 
