@@ -575,3 +575,52 @@ def test_mutex_job_on_its_schematic(tmp_path):
     leakage = characterise.run_leakage("MUTEX2", typ, netlist, tmp_path / "leakage")["leakage"]
     assert set(leakage) == {"!R1&!R2&!G1&!G2", "R1&!R2&G1&!G2", "!R1&R2&!G1&G2", "R1&R2&G1&!G2", "R1&R2&!G1&G2"}
     assert all(0 < watts["VDD"] < 1e-8 for watts in leakage.values())
+
+
+# OUTPUTS THAT SWITCH TOGETHER
+
+def mutex_waves(cell, corner, initial, events, timing, delay, standing=2e-6):
+    """Waves of MUTEX2: outputs ramp delay after each input edge, and VDD delivers 30 fC for an event that switches
+    two outputs, 10 fC for one and 1 fC for none, on top of a standing current."""
+    times, ramps, end = timing
+    clock = np.arange(0.0, end * 1e-9, 1e-12)
+    waves = {"time": clock}
+    for pin, points in characterise.sources(cell, corner, initial, events, times, ramps).items():
+        waves[f"v({pin.lower()})"] = np.interp(clock, [at * 1e-9 for at, _ in points], [volts for _, volts in points])
+        waves[f"i(v{pin.lower()})"] = np.zeros(len(clock))
+    high = corner.supply("VDD")
+    state, shapes = initial, {output: [(0.0, high * level)] for output, level in logic.outputs(cell, initial).items()}
+    supply = np.full(len(clock), -standing)
+    for (pin, _, _), middle, ramp in zip(events, times, ramps):
+        before = logic.outputs(cell, state)
+        state = logic.flip(cell, state, pin)
+        after = logic.outputs(cell, state)
+        crossing = middle * 1e-9 + delay
+        moved = [output for output in after if after[output] != before[output]]
+        for output in moved:
+            shapes[output] += [(crossing - 25e-12, high * before[output]), (crossing + 25e-12, high * after[output])]
+        supply -= triangle(clock, crossing, {0: 1e-15, 1: 10e-15, 2: 30e-15}[len(moved)])
+    for output, points in shapes.items():
+        waves[f"v({output.lower()})"] = np.interp(clock, *zip(*points))
+    waves["i(vvdd)"] = supply
+    return waves
+
+
+def test_handover_energy_is_shared_between_the_grants():
+    cell = logic.load(ROOT / "cells/MUTEX2/MUTEX2.toml", "MUTEX2")
+    typ = next(corner for corner in characterise.corners() if corner.name == "typ")
+    initial, events = logic.plan(cell, "R1")
+    timing = characterise.schedule(cell, events, characterise.SLEWS_NS[0], "R1")
+    load_pf = 0.01
+    waves = mutex_waves(cell, typ, initial, events, timing, 150e-12)
+    found = characterise.measure(characterise.Job("MUTEX2", typ, "R1", 0, Path("unused.spice")), cell, initial, events, timing,
+                                 waves, load_pf)
+    energy = {(arc["output"], arc["edge"], arc["side"]): arc["energy"]["VDD"] for arc in found["arcs"]}
+    load = load_pf * 1e-12 * 1.2 ** 2
+    assert energy["G1", 1, "!R2"] == pytest.approx(1.2 * 10e-15 - load, rel=1e-3, abs=0)
+    assert energy["G1", 0, "!R2"] == pytest.approx(1.2 * 10e-15, rel=1e-3, abs=0)
+
+    # G2's load is charged once, and the two grants together hold the rest of the event
+    assert energy["G1", 0, "R2"] == pytest.approx((1.2 * 30e-15 - load) / 2, rel=1e-3, abs=0)
+    assert energy["G2", 1, "R2"] == energy["G1", 0, "R2"]
+    assert [item["joules"]["VDD"] for item in found["quiet"]] == pytest.approx([1.2e-15, 1.2e-15], rel=1e-3, abs=0)

@@ -322,15 +322,20 @@ def measure(job, cell, initial, events, timing, waves, load_pf):
             found["quiet"].append({"edge": level, "joules": energy})
             continue
         middle = times[at] * 1e-9
+
+        # Each rising output's load charge comes from that output's own supply. A tool adds up the internal energy
+        # of every output that switches, so an event that switches several (a mutex handing over) is shared among them.
+        internal = dict(energy)
+        for output, out_level in change.switched:
+            if out_level:
+                low, high = swing_volts(cell, corner, output)
+                internal[cell.related(output, "power")] -= load_pf * 1e-12 * (high - low) ** 2
+        share = {supply: joules / len(change.switched) for supply, joules in internal.items()}
         for output, out_level in change.switched:
             low, high = swing_volts(cell, corner, output)
             point, slew = edge_times(clock, waves[f"v({node(output)})"], (low, high), out_level, begin, finish)
-            # The load's charge comes from the output's own supply on a rise.
-            stored = dict(energy)
-            if out_level:
-                stored[cell.related(output, "power")] -= load_pf * 1e-12 * (high - low) ** 2
             found["arcs"].append({"pin": pin, "output": output, "edge": out_level, "state": list(change.before.vector),
-                                  "side": side_text(cell, change), "delay": point - middle, "slew": slew, "energy": stored})
+                                  "side": side_text(cell, change), "delay": point - middle, "slew": slew, "energy": dict(share)})
     return found
 
 
