@@ -1,10 +1,12 @@
 import shutil
 from pathlib import Path
 
+import json
+
 import klayout.db as db
 import pytest
 
-from ubex import datasheet
+from ubex import characterise, datasheet, liberty
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 SIZES_NM = {"C2": (4800, 10080), "TAP": (960, 10080)}
@@ -264,3 +266,117 @@ def test_corner_sentence_names_every_supply():
     sentence = datasheet.corner_sentence(SimpleNamespace(corners=corners))
     assert "typ (tt, VDD 1.2 V, VDDH 3.3 V, 25 C)" in sentence
     assert "slow (ss, VDD 1.08 V, 125 C)" in sentence
+
+
+# MUTEX2
+LIBERTY_CASES = Path(__file__).parent / "cases" / "liberty"
+MUTEX_NM = (8640, 10080)
+
+
+def mutex_inputs(folder, slow_change=None):
+    """Inputs of the MUTEX2 sheet, with its Liberty written from the Liberty writer's case figures."""
+    char = folder / "char"
+    for corner in characterise.corners(CASES / "limits.toml"):
+        figures = json.loads((LIBERTY_CASES / ("MUTEX2.json" if corner.name == "typ" else "slow/MUTEX2.json")).read_text())
+        if slow_change and corner.name == "slow":
+            slow_change(figures)
+        (char / corner.name).mkdir(parents=True)
+        (char / corner.name / "MUTEX2.json").write_text(json.dumps(figures))
+        liberty.write(corner, ["MUTEX2"], char, folder / "lib" / f"ubex_{corner.name}.lib",
+                      area=lambda name: MUTEX_NM[0] * MUTEX_NM[1] * 1e-6)
+    write_layouts(folder, {"MUTEX2": MUTEX_NM})
+    return gather(folder, names=["MUTEX2"], lib_dir=folder / "lib", gds_dir=folder)
+
+
+@pytest.fixture(scope="module")
+def mutex_page(tmp_path_factory):
+    return datasheet.datasheet("MUTEX2", mutex_inputs(tmp_path_factory.mktemp("mutex")))
+
+
+def table_rows(page, header, after=""):
+    """Rows of the first list-table past the text after whose first column is headed header."""
+    lines = page[page.index(after):].splitlines()
+    start = lines.index(f"   * - {header}")
+    rows, row = [], None
+    for line in lines[start:]:
+        if not line.strip():
+            break
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        else:
+            row.append(line[7:].strip())
+    return rows
+
+
+def test_mutex_statetable_with_both_grants(mutex_page):
+    assert table_rows(mutex_page, "R1") == [
+        ["R1", "R2", "G1 before", "G2 before", "G1", "G2"],
+        ["0", "0", "any", "any", "0", "0"],
+        ["1", "0", "any", "any", "1", "0"],
+        ["0", "1", "any", "any", "0", "1"],
+        ["1", "1", "0", "0", "x", "x"],
+        ["1", "1", "1", "0", "holds", "holds"],
+        ["1", "1", "0", "1", "holds", "holds"],
+    ]
+
+
+def test_mutex_function_and_both_requests_in_words(mutex_page):
+    assert mutex_page.splitlines()[2] == "MUTEX2 mutual exclusion element"
+    assert "MUTEX2 is a mutual exclusion element. G1 rises when R1 rises while G2 is low" in mutex_page
+    assert "G1 and G2 are never high together." in mutex_page
+    assert ("When R1 and R2 rise together from idle, the latch is held metastable, and exactly one grant rises after a "
+            "resolution time that has no bound.") in mutex_page
+    assert "The Verilog model drives both grants to x until one request falls" in mutex_page
+    assert "The delays of R1 to G1 and R2 to G2 depend on the other inputs." in mutex_page
+
+
+def test_mutex_timing_of_each_edge_it_makes(mutex_page):
+    typ = json.loads((LIBERTY_CASES / "MUTEX2.json").read_text())["tables"]
+    slow = json.loads((LIBERTY_CASES / "slow/MUTEX2.json").read_text())["tables"]
+    arcs = [(row[0], row[1]) for row in table_rows(mutex_page, "Arc") if row[1].startswith("G")]
+    assert sorted(set(arcs)) == [("R1 to G1", "G1 fall"), ("R1 to G1", "G1 rise"), ("R1 to G2", "G2 rise"),
+                                 ("R2 to G1", "G1 rise"), ("R2 to G2", "G2 fall"), ("R2 to G2", "G2 rise")]
+    row = next(row for row in table_rows(mutex_page, "Arc") if row[:3] == ["R1 to G1", "G1 fall", "6"])
+    # the slowest side state, R2 waiting, at 80 ps and 6 fF
+    assert row[3:] == [f"{typ['R1>G1:0']['delay'][1][1] * 1e12:.1f}", f"{typ['R1>G1:0']['slew'][1][1] * 1e12:.1f}",
+                       f"{slow['R1>G1:0']['delay'][1][1] * 1e12:.1f}", f"{slow['R1>G1:0']['slew'][1][1] * 1e12:.1f}"]
+    energy = {row[0]: row[1:] for row in table_rows(mutex_page, "Arc", "Internal energy per output transition")}
+    assert energy["R1 to G2"][1] == energy["R1 to G2"][3] == "none"
+    assert energy["R2 to G1"][1] == "none"
+    assert "none" not in energy["R1 to G1"]
+    assert "   * - 8.64\n     - 10.08\n     - 87.09\n     - 18 of 0.48 um\n     - 20 (10 NMOS, 10 PMOS)" in mutex_page
+
+
+def test_mutex_without_words_for_its_function_fails(tmp_path, monkeypatch):
+    inputs = mutex_inputs(tmp_path)
+    monkeypatch.delitem(datasheet.FUNCTIONS, "MUTEX2")
+    with pytest.raises(datasheet.DatasheetError, match="MUTEX2 has a statetable of 2 nodes, and ubex/datasheet.py has no words"):
+        datasheet.datasheet("MUTEX2", inputs)
+
+
+def test_mutex_without_words_for_its_unknown_row_fails(tmp_path, monkeypatch):
+    inputs = mutex_inputs(tmp_path)
+    monkeypatch.delitem(datasheet.UNKNOWN_ROWS, "MUTEX2")
+    with pytest.raises(datasheet.DatasheetError, match="the statetable of MUTEX2 has an X row"):
+        datasheet.datasheet("MUTEX2", inputs)
+
+
+def test_edges_that_differ_between_corners_fail(tmp_path):
+    def falling_g2(figures):
+        figures["tables"]["R1>G2:0"] = figures["tables"]["R1>G2:1"]
+    inputs = mutex_inputs(tmp_path, falling_g2)
+    with pytest.raises(datasheet.DatasheetError, match=r"MUTEX2 R1 to G2 makes the edges \['rise'\] at typ but \['rise', 'fall'\] at slow"):
+        datasheet.datasheet("MUTEX2", inputs)
+
+
+def test_timing_group_without_tables_fails(tmp_path):
+    inputs = mutex_inputs(tmp_path)
+    path = tmp_path / "lib" / "ubex_typ.lib"
+    text = path.read_text()
+    start = text.index('related_pin : "R1";\n        timing_sense : negative_unate;')
+    end = text.index("\n      }\n", start) + 1
+    path.write_text(text[:start] + 'related_pin : "R1";\n        timing_sense : negative_unate;\n' + text[end:])
+    broken = datasheet.Inputs(**{**inputs.__dict__, "libraries": {**inputs.libraries, "typ": datasheet.read_library(path)}})
+    with pytest.raises(datasheet.DatasheetError, match="MUTEX2 R1 to G2 in .* has no delay table"):
+        datasheet.datasheet("MUTEX2", broken)

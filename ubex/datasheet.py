@@ -28,8 +28,18 @@ KIT_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 KIT_LIBRARY = "sg13g2_stdcell"
 NEIGHBOURS = {"C2": (("sg13g2_inv_1", "A", "Y"), ("sg13g2_inv_2", "A", "Y"), ("sg13g2_a21o_1", "A1", "X"))}
 
-TITLES = {"C2": "Muller C-element", "TAP": "well and substrate tie"}
+TITLES = {"C2": "Muller C-element", "MUTEX2": "mutual exclusion element", "TAP": "well and substrate tie"}
 TIES = {"TAP": "TAP ties the NWell of the VDD band to VDD and the substrate to VSS."}
+
+# CELLS WHOSE STATETABLE NEEDS WORDS
+FUNCTIONS = {"MUTEX2": "G1 rises when R1 rises while G2 is low, and falls when R1 falls. G2 follows R2 in the same way. "
+                       "A request that rises while the other is granted waits, and is granted when the other request falls. "
+                       "G1 and G2 are never high together."}
+UNKNOWN_ROWS = {"MUTEX2": "When R1 and R2 rise together from idle, the latch is held metastable, and exactly one grant rises "
+                          "after a resolution time that has no bound. The metastability filter keeps both grants low until "
+                          "then. Liberty cannot state this, so the statetable gives X for both grants in that row and no "
+                          "timing arc covers it. The Verilog model drives both grants to x until one request falls, and then "
+                          "grants the other request."}
 
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -131,18 +141,37 @@ def timing(library, cell_group, cell_name, related, output):
     return found[0]
 
 
+def edges(library, group, where):
+    """The output edges that a timing group has tables for; an arc may only ever raise or only ever lower its output."""
+    found = [edge for edge in ("rise", "fall") if group.get_groups(f"cell_{edge}") or group.get_groups(f"{edge}_transition")]
+    if not found:
+        raise DatasheetError(f"{where} in {shown(library.path)} has no delay table")
+    return found
+
+
 @liberty_faults
 def arc_figures(library, cell_group, cell_name, related, output, slew_ns, load_pf):
-    """Delay and transition in ps of the output's rise and fall."""
+    """Delay and transition in ps of each edge of the output that the arc makes."""
     group = timing(library, cell_group, cell_name, related, output)
     where = f"{cell_name} {related} to {output}"
     scale = library.time / 1e-12
     figures = {}
-    for edge in ("rise", "fall"):
+    for edge in edges(library, group, where):
         delay = one_table(library, group, f"cell_{edge}", where).at(slew_ns, load_pf) * scale
         transition = one_table(library, group, f"{edge}_transition", where).at(slew_ns, load_pf) * scale
         figures[edge] = (delay, transition)
     return figures
+
+
+def conditional_arcs(cell_group):
+    """(related, output) of the arcs that also have timing groups under a when condition."""
+    found = []
+    for output_group in cell_group.get_groups("pin"):
+        for group in output_group.get_groups("timing"):
+            arc = (text(group.get("related_pin", "")), text(output_group.args[0]))
+            if group.get("when") is not None and arc not in found:
+                found.append(arc)
+    return found
 
 
 @liberty_faults
@@ -558,14 +587,24 @@ def logic_sheet(name, inputs, cell_groups):
     if found_table:
         table_inputs, nodes, rows = found_table
         node_pins = {text(pin(cell_group, output, library, name).get("state_function", "")): output for output in outputs}
-        shown_output = node_pins.get(nodes[0], nodes[0])
-        lines += [f"{name} is a {TITLES.get(name, 'cell')}. {function_sentence(shown_output, table_inputs, rows)}", ""]
+        shown_outputs = [node_pins.get(node, node) for node in nodes]
+        if len(nodes) == 1:
+            sentence = function_sentence(shown_outputs[0], table_inputs, rows)
+        elif name in FUNCTIONS:
+            sentence = FUNCTIONS[name]
+        else:
+            raise DatasheetError(f"{name} has a statetable of {len(nodes)} nodes, and ubex/datasheet.py has no words for its function")
+        lines += [f"{name} is a {TITLES.get(name, 'cell')}. {sentence}", ""]
         with_state = any(word != "-" for _, now, _ in rows for word in now)
-        header = [*table_inputs, *([f"{shown_output} before"] if with_state else []), shown_output]
-        level = {"H": "1", "L": "0", "N": "holds", "-": "any"}
-        body = [[*(level[word] for word in given), *([level[now[0]]] if with_state else []), level[after[0]]]
-                for given, now, after in rows]
+        header = [*table_inputs, *([f"{output} before" for output in shown_outputs] if with_state else []), *shown_outputs]
+        level = {"H": "1", "L": "0", "N": "holds", "X": "x", "-": "any"}
+        body = [[*(level[word] for word in given), *([level[word] for word in now] if with_state else []),
+                 *(level[word] for word in after)] for given, now, after in rows]
         lines += list_table(header, body)
+        if any("X" in after for _, _, after in rows):
+            if name not in UNKNOWN_ROWS:
+                raise DatasheetError(f"the statetable of {name} has an X row, and ubex/datasheet.py does not say what it stands for")
+            lines += [UNKNOWN_ROWS[name], ""]
     else:
         for output in outputs:
             function = text(pin(cell_group, output, library, name).get("function"))
@@ -591,21 +630,37 @@ def logic_sheet(name, inputs, cell_groups):
     lines += size
 
     # TIMING
-    grid = one_table(library, timing(library, cell_group, name, *arcs[0]), "cell_rise", name)
+    first = timing(library, cell_group, name, *arcs[0])
+    grid = one_table(library, first, f"cell_{edges(library, first, name)[0]}", name)
     thresholds = {key: float(library.attribute(key)) for key in THRESHOLDS}
     for first, second in zip(THRESHOLDS[::2], THRESHOLDS[1::2]):
         if thresholds[first] != thresholds[second]:
             raise DatasheetError(f"{shown(library.path)} sets {first} and {second} apart, which this datasheet cannot state once")
     lines += heading("Timing", "-")
-    lines += [f"Delay runs from {thresholds['input_threshold_pct_rise']:g} % of the input swing to "
-              f"{thresholds['output_threshold_pct_rise']:g} % of the output swing, and transition from "
-              f"{thresholds['slew_lower_threshold_pct_rise']:g} to {thresholds['slew_upper_threshold_pct_rise']:g} %. "
-              f"The figures below are at an input slew of {SLEW_NS * 1e3:g} ps. The Liberty tables span slews of "
-              f"{grid.slews_ns[0] * 1e3:g} to {grid.slews_ns[-1] * 1e3:g} ps and loads of {grid.loads_pf[0] * 1e3:g} to "
-              f"{grid.loads_pf[-1] * 1e3:g} fF.", ""]
+    paragraph = (f"Delay runs from {thresholds['input_threshold_pct_rise']:g} % of the input swing to "
+                 f"{thresholds['output_threshold_pct_rise']:g} % of the output swing, and transition from "
+                 f"{thresholds['slew_lower_threshold_pct_rise']:g} to {thresholds['slew_upper_threshold_pct_rise']:g} %. "
+                 f"The figures below are at an input slew of {SLEW_NS * 1e3:g} ps. The Liberty tables span slews of "
+                 f"{grid.slews_ns[0] * 1e3:g} to {grid.slews_ns[-1] * 1e3:g} ps and loads of {grid.loads_pf[0] * 1e3:g} to "
+                 f"{grid.loads_pf[-1] * 1e3:g} fF.")
+    conditional = conditional_arcs(cell_group)
+    if conditional:
+        named = joined(f"{related} to {output}" for related, output in conditional)
+        delays = f"The delays of {named} depend" if len(conditional) > 1 else f"The delay of {named} depends"
+        paragraph += (f" {delays} on the other inputs. The Liberty gives each side state a timing group under its own when "
+                      f"condition, and the figures here are those of the group without a condition, which holds the slowest.")
+    lines += [paragraph, ""]
+    made = {}
+    for related, output in arcs:
+        for corner in corners:
+            found = list(arc_figures(inputs.libraries[corner.name], cell_groups[corner.name], name, related, output, SLEW_NS,
+                                     LOADS_PF[0]))
+            if made.setdefault((related, output), found) != found:
+                raise DatasheetError(f"{name} {related} to {output} makes the edges {made[related, output]} at {typical} "
+                                     f"but {found} at {corner.name}")
     rows = []
     for related, output in arcs:
-        for edge in ("rise", "fall"):
+        for edge in made[related, output]:
             for load in LOADS_PF:
                 entry = [f"{related} to {output}", f"{output} {edge}", fixed(load * 1e3, 0)]
                 for corner in corners:
@@ -632,6 +687,9 @@ def logic_sheet(name, inputs, cell_groups):
         entry = [f"{related} to {output}"]
         for corner in corners:
             for edge in ("rise", "fall"):
+                if edge not in made[related, output]:
+                    entry.append("none")
+                    continue
                 entry.append(fixed(energy_fj(inputs.libraries[corner.name], cell_groups[corner.name], name, related, output,
                                              edge, SLEW_NS, ENERGY_LOAD_PF), 2))
         rows.append(entry)
