@@ -630,8 +630,8 @@ def logic_sheet(name, inputs, cell_groups):
     lines += size
 
     # TIMING
-    first = timing(library, cell_group, name, *arcs[0])
-    grid = one_table(library, first, f"cell_{edges(library, first, name)[0]}", name)
+    first_group = timing(library, cell_group, name, *arcs[0])
+    grid = one_table(library, first_group, f"cell_{edges(library, first_group, name)[0]}", name)
     thresholds = {key: float(library.attribute(key)) for key in THRESHOLDS}
     for first, second in zip(THRESHOLDS[::2], THRESHOLDS[1::2]):
         if thresholds[first] != thresholds[second]:
