@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := TAP C2 LSUP_TSCC LSDN
+CELLS := TAP C2 LSUP_TSCC LSDN MUTEX2
 CORNERS := typ slow
 KLAYOUT_APP := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIGNOFF := signoff run signoff/ubex.toml
@@ -43,9 +43,17 @@ build/gds/TAP.gds: layout/tap.py tech/template.py ubex/draw.py | setup
 	@mkdir -p $(@D)
 	$(PY) layout/tap.py $@
 
-build/gds/C2.gds: layout/c2_lclayout.py tech/sg13g2_lclayout.py tech/template.py cells/C2/C2.cdl | setup
+LCLAYOUT := layout/lclayout_cell.py tech/sg13g2_lclayout.py tech/template.py
+
+build/gds/C2.gds: $(LCLAYOUT) cells/C2/C2.cdl | setup
 	@mkdir -p $(@D)
-	$(PY) layout/c2_lclayout.py $@
+	$(PY) layout/lclayout_cell.py $@ --cell C2
+
+# MUTEX2 is placed by hand, since lclayout's placers do not finish on 20 devices,
+# and its latch nodes are labelled for the mutex bench.
+build/gds/MUTEX2.gds: $(LCLAYOUT) cells/MUTEX2/MUTEX2.cdl layout/MUTEX2.placement.json | setup
+	@mkdir -p $(@D)
+	$(PY) layout/lclayout_cell.py $@ --cell MUTEX2 --placement layout/MUTEX2.placement.json --probe n1 --probe n2
 
 define shifter_rule
 build/gds/$(1).gds: layout/shifters.py cells/$(1)/$(1).cdl tech/template.py ubex/draw.py ubex/netlist.py

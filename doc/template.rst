@@ -164,7 +164,7 @@ The island PMOS moved up 50 nm, and with it every band above. The second run (20
 lclayout
 --------
 
-C2 is placed and routed by lclayout 0.0.18 (``layout/c2_lclayout.py``) with the project's technology file ``tech/sg13g2_lclayout.py``. The technology file takes every template number from ``tech/template.py`` and every rule value from the kit's DRC rule table. The cell passes drc, abutment, lvs, pex, lef and original in ``signoff run``. It is 6.72 um wide (14 sites), and lclayout takes about 13 s to draw it. Getting there needed the following:
+C2 is placed and routed by lclayout 0.0.18 (``layout/lclayout_cell.py``) with the project's technology file ``tech/sg13g2_lclayout.py``. The technology file takes every template number from ``tech/template.py`` and every rule value from the kit's DRC rule table. The cell passes drc, abutment, lvs, pex, lef and original in ``signoff run``. It is 6.72 um wide (14 sites), and lclayout takes about 13 s to draw it. Getting there needed the following:
 
 - lclayout tells NMOS from PMOS by the first letter of the model name, so ``sg13_lv_nmos`` would read as a PMOS. The script writes a converted netlist into build/lclayout, and the CDL stays the schematic.
 - Gates sit on a pitch of two sites (0.96 um). On one site a contact between two gates cannot keep Cnt.f (0.13 + 2 × 0.11 + 0.16 = 0.51 um), and lclayout then stops with a net that has no routing terminal. The 0.48 × 0.42 um routing and pin grid is kept.

@@ -1,12 +1,13 @@
-"""C2 from its schematic through lclayout, then fitted to the template's NWell and pSD bands.
+"""A single-supply cell from its schematic through lclayout, fitted to the template's NWell and pSD bands.
 
-Usage: .venv/bin/python layout/c2_lclayout.py build/gds/C2.gds
+Usage: .venv/bin/python layout/lclayout_cell.py build/gds/C2.gds --cell C2
 """
 
 import argparse
 import ctypes
 import logging
 import os
+import shutil
 import sys
 
 # REPEATABLE RUN
@@ -37,11 +38,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 import klayout.db as db  # noqa: E402
+import lclayout.router as lclayout_router  # noqa: E402
 from lclayout import tech_util  # noqa: E402
 from lclayout.graphrouter.hv_router import HVGraphRouter  # noqa: E402
 from lclayout.graphrouter.pathfinder import PathFinderGraphRouter  # noqa: E402
 from lclayout.graphrouter.signal_router import DijkstraRouter  # noqa: E402
-from lclayout.layout.layers import l_metal1, l_ndiff_contact  # noqa: E402
+from lclayout.layout.layers import l_metal1, l_metal1_label, l_ndiff_contact  # noqa: E402
 from lclayout.layout.notch_removal import fill_notches  # noqa: E402
 from lclayout.lvs import lvs  # noqa: E402
 from lclayout.place.euler_placer import EulerPlacer  # noqa: E402
@@ -114,8 +116,43 @@ def lclayout_netlist(cdl_text, cell):
     return "\n".join(lines) + "\n"
 
 
+# PINS ON THE GRID
+# lclayout lets a pin land on any Metal1 routing node, contact rows included, and a
+# pin there covers no point of the template's pin grid. The pins' virtual nodes keep
+# only their edges to grid points.
+_virtual_terminal_nodes = lclayout_router.create_virtual_terminal_nodes
+
+
+def _pins_on_grid(graph, terminals_by_net, io_pins, tech):
+    nodes = _virtual_terminal_nodes(graph, terminals_by_net, io_pins, tech)
+    for pins in nodes.values():
+        for pin in (node for node in pins if node[0] == "virtual_pin"):
+            off_grid = [spot for spot in graph.neighbors(pin)
+                        if spot[1][0] % t.PIN_X_PITCH or spot[1][1] % t.PIN_Y_PITCH]
+            graph.remove_edges_from((pin, spot) for spot in off_grid)
+    return nodes
+
+
+lclayout_router.create_virtual_terminal_nodes = _pins_on_grid
+
+
 class TaplessLayout(LcLayout):
     """lclayout without its well taps: TAP cells tie the wells and the substrate."""
+
+    probes = ()                      # inner nets to label for benches
+
+    def _label_probes(self):
+        metal = db.Region(self.shapes[l_metal1])
+        for name in self.probes:
+            tree = self._routing_trees.get(name.upper())
+            if tree is None:
+                raise RuntimeError(f"{self.cell_name}: no routed net {name} to label")
+            spots = sorted(point for layer, point in (node for node in tree.nodes if node[0] == l_metal1)
+                           if not metal.interacting(db.Region(db.Box(point[0] - 1, point[1] - 1,
+                                                                     point[0] + 1, point[1] + 1))).is_empty())
+            if not spots:
+                raise RuntimeError(f"{self.cell_name}: net {name} has no Metal1 to carry its label")
+            self.shapes[l_metal1_label].insert(db.Text(name, *spots[0]))
 
     def _08_2_insert_well_taps(self, vdd_net, gnd_net):
         pass
@@ -135,6 +172,7 @@ class TaplessLayout(LcLayout):
             super()._09_post_process()
         finally:
             self.tech.minimum_notch = notch
+        self._label_probes()
 
     def _fill_notches(self):
         for layer, shapes in self.shapes.items():
@@ -157,13 +195,14 @@ class TaplessLayout(LcLayout):
                 shapes.insert(text)
 
 
-def generate(tech, netlist_path, cell):
+def generate(tech, netlist_path, cell, placement=None, probes=()):
     router = HVGraphRouter(PathFinderGraphRouter(DijkstraRouter(), max_iterations=ROUTE_ITERATIONS),
                            orientation_change_penalty=tech.orientation_change_penalty)
     layout = db.Layout()
     layouter = TaplessLayout(tech=tech, layout=layout, placer=EulerPlacer(), router=router)
     layouter._place_max_candidates = PLACEMENTS
-    top, _, _ = layouter.create_cell_layout(cell, netlist_path, None)
+    layouter.probes = tuple(probes)
+    top, _, _ = layouter.create_cell_layout(cell, netlist_path, placement)
 
     reference = lvs.read_netlist_mos4_to_mos3(netlist_path)
     for circuit in [c for c in reference.each_circuit() if c.name != cell]:
@@ -180,8 +219,41 @@ def _covers_grid_point(pin):
     return x <= pin.right and y <= pin.top
 
 
-def fit_to_template(layout, cell, pad):
-    """NWell and pSD on the template's band, texts only on label layers."""
+def _clear_of(box, others, spacing):
+    return others.interacting(db.Region(box).sized(spacing - 1)).is_empty()
+
+
+def _lengthened_pad(net, others, pad, spacing):
+    """A pad of the net, lengthened up or down to the nearest row of the pin grid, or None."""
+    pieces = net.decompose_trapezoids_to_region()
+    pieces.merged_semantics = False
+    pads = sorted((piece.bbox() for piece in pieces.each()
+                   if piece.bbox().width() >= pad and piece.bbox().height() >= pad),
+                  key=lambda b: (b.bottom, b.left))
+    for box in pads:
+        if _covers_grid_point(box):
+            return box
+        below = box.bottom // t.PIN_Y_PITCH * t.PIN_Y_PITCH
+        above = below + t.PIN_Y_PITCH
+        for row in sorted((below, above), key=lambda y: min(abs(y - box.bottom), abs(y - box.top))):
+            grown = db.Box(box.left, min(box.bottom, row), box.right, max(box.top, row))
+            if _covers_grid_point(grown) and _clear_of(grown, others, spacing):
+                return grown
+    return None
+
+
+def _grown_to_area(box, min_area, others, spacing):
+    """The box lengthened up, down or both ways to min_area on the 5 nm grid, or None."""
+    extra = -(-(-(-min_area // box.width()) - box.height()) // 10) * 10
+    for down in (0, extra, extra // 2):
+        grown = db.Box(box.left, box.bottom - down, box.right, box.top + extra - down)
+        if _clear_of(grown, others, spacing):
+            return grown
+    return None
+
+
+def fit_to_template(layout, cell, pad, probes=(), min_area=90000, spacing=180):
+    """NWell and pSD on the template's band, texts only on label layers, pins under port labels."""
     box = cell.bbox_per_layer(layout.layer(*BOUNDARY))
     if box.empty() or box.left != 0 or box.bottom != 0 or box.top != t.HEIGHT:
         raise RuntimeError(f"unexpected outline {box}")
@@ -191,19 +263,24 @@ def fit_to_template(layout, cell, pad):
         shapes.insert(db.Box(0, low, box.right, high))
 
     # SIGNAL PINS
-    # Magic takes a port only from a pin rectangle under the label, and its LEF has that
+    # Magic takes a port only from the pin rectangle under its label, and its LEF has that
     # rectangle alone as the pin, with the OBS held off it by a spacing. The pin is therefore
-    # the contact pad at the label where there is one, so that only wires of minimum
-    # width leave it, and otherwise the largest piece of the wire under the label.
-    metal = db.Region(cell.shapes(layout.layer(*METAL1))).merged()
+    # a contact pad, so that only wires of minimum width leave it: the pad at the label, or
+    # for a label on a wire, a pad of the same net lengthened along the wire to the nearest
+    # point of the pin grid. Were the wire the pin, the pads at its ends would lie under
+    # neither PIN nor OBS.
+    metal_shapes = cell.shapes(layout.layer(*METAL1))
+    metal = db.Region(metal_shapes).merged()
     pin_shapes = cell.shapes(layout.layer(*METAL1_PIN))
     rails = [shape.bbox() for shape in pin_shapes.each() if shape.bbox().width() == box.width()]
     pin_shapes.clear()
     for rail in rails:
         pin_shapes.insert(rail)
     half = pad // 2
-    for shape in cell.shapes(layout.layer(*METAL1_LABEL)).each():
-        if not shape.is_text() or shape.text.string in SUPPLIES:
+    labels = cell.shapes(layout.layer(*METAL1_LABEL))
+    moved = []
+    for shape in labels.each():
+        if not shape.is_text() or shape.text.string in SUPPLIES or shape.text.string in probes:
             continue
         x, y = shape.text.x, shape.text.y
         spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
@@ -211,15 +288,31 @@ def fit_to_template(layout, cell, pad):
         if (square - metal).is_empty():
             pin = square.bbox()
         else:
-            pieces = metal.interacting(spot).decompose_trapezoids_to_region()
-            pieces.merged_semantics = False
-            pieces = pieces.interacting(spot)
-            if pieces.is_empty():
+            net = metal.interacting(spot)
+            if net.is_empty():
                 raise RuntimeError(f"pin label {shape.text.string} is on no Metal1")
-            pin = max((piece.bbox() for piece in pieces.each()), key=lambda b: b.area())
+            pin = _lengthened_pad(net, metal - net, pad, spacing)
+            if pin is None:
+                raise RuntimeError(f"pin {shape.text.string}: no pad of its wire reaches the pin grid")
+            metal_shapes.insert(pin)
+            moved.append((shape, pin.center()))
         if not _covers_grid_point(pin):
             raise RuntimeError(f"pin {shape.text.string} at {pin} covers no point of the pin grid")
         pin_shapes.insert(pin)
+    for shape, point in moved:
+        labels.insert(db.Text(shape.text.string, point.x, point.y))
+        labels.erase(shape)
+
+    # METAL1 AREA
+    # An input that drives a single gate column is a lone contact pad under M1.d.
+    metal = db.Region(metal_shapes).merged()
+    for piece in metal.each():
+        if piece.area() >= min_area:
+            continue
+        grown = _grown_to_area(piece.bbox(), min_area, metal - db.Region(piece), spacing)
+        if grown is None:
+            raise RuntimeError(f"Metal1 at {piece.bbox()} is under {min_area} nm2 and cannot grow")
+        metal_shapes.insert(grown)
 
     for info in layout.layer_infos():
         if (info.layer, info.datatype) in LABEL_LAYERS:
@@ -235,6 +328,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out", help="GDS to write")
     parser.add_argument("--cell", default="C2")
+    parser.add_argument("--placement", help="lclayout placement file (JSON) to use in place of the Euler placer")
+    parser.add_argument("--probe", action="append", default=[], help="inner net to label, for benches")
     parser.add_argument("-v", "--verbose", action="store_true")
     args = parser.parse_args()
     logging.basicConfig(level=logging.DEBUG if args.verbose else logging.WARNING,
@@ -247,16 +342,24 @@ def main():
     os.makedirs(work, exist_ok=True)
     netlist_path = os.path.join(work, args.cell + ".sp")
     with open(netlist_path, "w") as handle:
-        handle.write(f"* Generated by layout/c2_lclayout.py from cells/{args.cell}/{args.cell}.cdl\n")
+        handle.write(f"* Generated by layout/lclayout_cell.py from cells/{args.cell}/{args.cell}.cdl\n")
         handle.write(text)
 
     tech = tech_util.load_tech_file(TECH_FILE)
-    layout, top = generate(tech, netlist_path, args.cell)
+    # lclayout writes the placement back into the file it read, so it reads a copy
+    placement = None
+    if args.placement:
+        if not os.path.isfile(args.placement):
+            raise FileNotFoundError(f"no placement file {args.placement}")
+        placement = os.path.join(work, args.cell + ".placement.json")
+        shutil.copyfile(args.placement, placement)
+    layout, top = generate(tech, netlist_path, args.cell, placement, args.probe)
     output = remap_layers(layout, tech.output_map)
     output.dbu = t.DBU_UM
     cell = output.cell(args.cell)
     pad = tech.via_size[l_ndiff_contact] + 2 * tech.minimum_enclosure[(l_metal1, l_ndiff_contact)]
-    width = fit_to_template(output, cell, pad)
+    width = fit_to_template(output, cell, pad, set(args.probe), tech.min_area[l_metal1],
+                            tech.min_spacing[(l_metal1, l_metal1)])
     if width % t.SITE_WIDTH:
         raise RuntimeError(f"width {width} nm is not whole sites")
     output.write(args.out)

@@ -7,7 +7,7 @@ import sys
 from lclayout.layout.layers import *  # noqa: F401,F403
 
 # lclayout loads this file without __file__, so the repository root comes from the
-# caller's path (layout/c2_lclayout.py puts it there) or from the working directory.
+# caller's path (layout/lclayout_cell.py puts it there) or from the working directory.
 if "__file__" in globals():
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 elif os.path.isfile(os.path.join("tech", "template.py")):

@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 sys.path.insert(0, ROOT)
 
-import c2_lclayout as c2  # noqa: E402
+import lclayout_cell as c2  # noqa: E402
 from tech import template as t  # noqa: E402
 
 CDL = """.SUBCKT INV A Y VDD VSS
@@ -115,7 +115,86 @@ def test_fit_pin_on_wire():
     layout, cell = _cell(label=(480, 2520))
     c2.fit_to_template(layout, cell, 260)
     pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
-    assert db.Box(400, 1810, 560, 3000) in pins
+    assert db.Box(350, 1550, 610, 1810) in pins
+    labels = [shape.text for shape in cell.shapes(layout.layer(*c2.METAL1_LABEL)).each() if shape.text.string == "A"]
+    assert [(text.x, text.y) for text in labels] == [(480, 1680)]
+
+
+def _wire_cell(pad_bottom=890, blocker=None):
+    layout, cell = _cell(label=(480, 2520), wire=False)
+    metal = cell.shapes(layout.layer(*c2.METAL1))
+    metal.clear()
+    metal.insert(db.Box(350, pad_bottom, 610, pad_bottom + 260))
+    metal.insert(db.Box(400, pad_bottom + 260, 560, 3000))
+    if blocker:
+        metal.insert(blocker)
+    return layout, cell
+
+
+def test_fit_pad_lengthened_to_grid():
+    layout, cell = _wire_cell()
+    c2.fit_to_template(layout, cell, 260)
+    pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
+    assert db.Box(350, 840, 610, 1150) in pins
+    metal = db.Region(cell.shapes(layout.layer(*c2.METAL1)))
+    assert (db.Region(db.Box(350, 840, 610, 1150)) - metal).is_empty()
+    labels = [shape.text for shape in cell.shapes(layout.layer(*c2.METAL1_LABEL)).each() if shape.text.string == "A"]
+    assert [(text.x, text.y) for text in labels] == [(480, 995)]
+
+
+def test_fit_pad_lengthened_the_other_way():
+    # another net 0.19 um below the pad leaves only the grid row above it
+    layout, cell = _wire_cell(blocker=db.Box(350, 540, 610, 700))
+    c2.fit_to_template(layout, cell, 260)
+    pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
+    assert db.Box(350, 890, 610, 1260) in pins
+
+
+def test_fit_pad_blocked_both_ways():
+    layout, cell = _wire_cell(blocker=db.Box(350, 540, 610, 700))
+    cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(700, 1150, 900, 1400))
+    with pytest.raises(RuntimeError):
+        c2.fit_to_template(layout, cell, 260)
+
+
+def test_fit_lone_pad_grown_to_area():
+    layout, cell = _cell(wire=False)
+    c2.fit_to_template(layout, cell, 260, min_area=90000, spacing=180)
+    metal = db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()
+    assert [piece.bbox() for piece in metal.each()] == [db.Box(350, 1550, 610, 1900)]
+
+
+def test_fit_pad_at_area_not_grown():
+    layout, cell = _cell(wire=False)
+    c2.fit_to_template(layout, cell, 260, min_area=67600, spacing=180)
+    metal = db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()
+    assert [piece.bbox() for piece in metal.each()] == [db.Box(350, 1550, 610, 1810)]
+
+
+def test_fit_lone_pad_grows_down():
+    layout, cell = _cell(wire=False)
+    cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(350, 2000, 610, 2300))
+    cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(350, 2300, 610, 2400))
+    c2.fit_to_template(layout, cell, 260, min_area=90000, spacing=180)
+    metal = db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()
+    assert db.Box(350, 1460, 610, 1810) in [piece.bbox() for piece in metal.each()]
+
+
+def test_fit_lone_pad_cannot_grow():
+    layout, cell = _cell(wire=False)
+    cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(350, 1200, 610, 1400))
+    cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(350, 1900, 610, 2000))
+    with pytest.raises(RuntimeError):
+        c2.fit_to_template(layout, cell, 260, min_area=90000, spacing=180)
+
+
+def test_fit_probe_label_makes_no_pin():
+    layout, cell = _cell()
+    cell.shapes(layout.layer(*c2.METAL1_LABEL)).insert(db.Text("n1", 480, 1680))
+    c2.fit_to_template(layout, cell, 260, probes={"n1"})
+    pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
+    assert len(pins) == 2
+    assert "n1" in [shape.text.string for shape in cell.shapes(layout.layer(*c2.METAL1_LABEL)).each()]
 
 
 def test_fit_label_off_metal():
