@@ -33,7 +33,7 @@ Two supplies
 
 Each pin swings between the voltages of its related ground and power pins, or of the level that its logical view gives. LSUP_TSCC's A swings to VDD and its Y to VDDH. LSDN has no VDDH pin, but its A is driven to VDDH (``level = "VDDH"`` in ``cells/LSDN/LSDN.toml``, and ``input_signal_level : VDDH`` in the Liberty). Every threshold is a share of the pin's own swing, and pin capacitance is charge over that swing.
 
-Energy is booked to each power supply apart, so LSUP_TSCC has internal_power groups for VDD and for VDDH. On a rise the load's C·V² is taken off the output's own supply at that supply's voltage. An input's gate leakage is booked to its own supply, and for LSDN, which has no VDDH pin, that share goes to VDD.
+Energy is booked to each power supply apart, so LSUP_TSCC has internal_power groups for VDD and for VDDH. On a rise the load's C·V² is taken off the output's own supply at that supply's voltage. An event that switches two outputs (MUTEX2's hand-over, where G1 falls and G2 rises) has each rising output's load taken off once, and the rest of its energy is shared equally between the outputs that switch. An input's gate leakage is booked to its own supply, and for LSDN, which has no VDDH pin, that share goes to VDD.
 
 An up-shifter's output settles much more slowly than a gate's at the heaviest load and the slow corner (up to 14.7 ns at 0.15 pF for LSUP_TSCC before it was drawn), so a cell's logical view may set its own wait after each event (``[characterise]`` with ``settle_ns`` and ``settle_ns_per_pf``). LSUP_TSCC waits 6 ns plus 120 ns for each pF of load. A shorter wait cut its energy short by up to 8 %.
 
@@ -42,9 +42,9 @@ Both shifters carry ``is_level_shifter``, ``level_shifter_type`` (LH or HL) and 
 Stimulus
 --------
 
-The logical view of each cell (``cells/NAME/NAME.toml``) gives its pins, supplies, functions and statetable. ``ubex/logic.py`` walks the statetable from the first input vector that sets the state without history, finds every reachable state, and lists each input change that switches an output. For each input pin, one transient visits every such change once, plus one change of the pin that switches nothing in each direction. The other inputs move between them with 20 ps edges. A transient is run for each of the five loads, and an ngspice run holds the five transients of one pin at one slew.
+The logical view of each cell (``cells/NAME/NAME.toml``) gives its pins, supplies, functions and statetable. A next state of X stands for an outcome that the table cannot name (MUTEX2's two requests rising together from idle); walking one input change at a time never reaches it, and the walk stops with an error if it would. ``ubex/logic.py`` walks the statetable from the first input vector that sets the state without history, finds every reachable state, and lists each input change that switches an output. For each input pin, one transient visits every such change once, plus one change of the pin that switches nothing in each direction. The other inputs move between them with 20 ps edges. A transient is run for each of the five loads, and an ngspice run holds the five transients of one pin at one slew.
 
-Where an arc has several side states, the slowest delay and transition at each grid point go into the table. Every event waits until each output has settled to within 2 % of its rail before the next one, and the run fails if one has not, or if an output crosses a threshold more than once in its window.
+Where an arc has several side states, the slowest delay and transition at each grid point go into the timing group without a condition, and each side state also gets a timing group under its own ``when`` (MUTEX2's R1 to G1 fall, with R2 low or waiting). Every event waits until each output has settled to within 2 % of its rail before the next one, and the run fails if one has not, or if an output crosses a threshold more than once in its window.
 
 Other figures
 -------------
