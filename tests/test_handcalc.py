@@ -171,3 +171,41 @@ def test_c2_plausible(pin):
     for figure in (schematic_gate, gate, gate + wiring):
         assert scaled / 1.5 < figure < scaled * 1.5
     assert 0 < wiring < gate < schematic_gate
+
+
+# MUTEX2 LATCH AGAINST THE BENCH
+
+def bench_tau():
+    """(tau in s, netlist) of MUTEX2 at typ, nominal VDD and 25 C, as the mutex study fitted it."""
+    import csv
+    lines = (ROOT / "doc/mutex_tau.csv").read_text().splitlines()
+    assert lines[0].startswith("# Written by ubex.mutex_study")
+    rows = [row for row in csv.DictReader(line for line in lines if not line.startswith("#"))
+            if row["cell"] == "MUTEX2" and row["corner"] == "typ" and float(row["vscale"]) == 1.0
+            and float(row["temp_c"]) == 25.0 and row["reltol"] == "1e-6"]
+    assert len(rows) == 1, "doc/mutex_tau.csv has no single MUTEX2 row at typ, nominal VDD and 25 C"
+    return float(rows[0]["tau_ps"]) * 1e-12, rows[0]["netlist"]
+
+
+def test_mutex_tau_within_a_third_of_the_bench():
+    fitted, netlist = bench_tau()
+    terms = handcalc.mutex_tau(wiring=netlist != "schematic")
+    assert abs(terms["tau"] / fitted - 1) <= 0.35
+    assert 0 < terms["go"] < terms["gm"]
+    assert 0.4 < terms["metastable_v"] / 1.2 < 0.6
+
+
+def test_mutex_tau_wiring_term():
+    bare = handcalc.mutex_tau(wiring=False)
+    wired = handcalc.mutex_tau(wiring=True)
+    assert bare["wiring_c"] == 0
+    assert wired["wiring_c"] > 1e-15
+    assert bare["tau"] < wired["tau"]
+
+
+def test_mutex_tau_needs_its_inputs(tmp_path, monkeypatch):
+    with pytest.raises(handcalc.HandCalcError, match="cannot read"):
+        handcalc.mutex_tau(extracted=tmp_path / "nokit.spice")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(handcalc.HandCalcError, match="PDK_ROOT is not set"):
+        handcalc.mutex_tau()
