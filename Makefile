@@ -10,7 +10,7 @@ SIGNOFF := signoff run signoff/ubex.toml
 # Each stage prints its wall and CPU time to the log.
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s sys"; time $(MAKE) --no-print-directory $(1)
 
-.PHONY: all test setup pytest cells views lef liberty verilog signoff strawman update-views datasheets study study-compare clean
+.PHONY: all test setup pytest cells views lef liberty verilog signoff strawman update-views datasheets study study-compare mutex-study clean
 
 all:
 	@$(call stage,setup)
@@ -119,6 +119,10 @@ study: setup
 # The comparison runs the extracted LSUP_TSCC, so it waits for the current layout's netlist and LEF.
 study-compare: setup build/extracted/LSUP_TSCC.spice build/lef/LSUP_TSCC.lef
 	$(PY) -m ubex.shifter_sweep --compare --table-dir doc
+
+# MUTEX STUDY, not part of the build; its tables and plot are committed in doc/
+mutex-study: setup build/extracted/MUTEX2.spice
+	$(PY) -m ubex.mutex_study
 
 # SIGN-OFF
 signoff: cells views

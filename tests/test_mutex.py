@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -233,18 +234,21 @@ def test_overlap_is_the_lower_grant(tmp_path):
     assert mutex.overlap(mutex.read_waveform(path)) == pytest.approx(0.2, abs=0)
 
 
-def test_winner_against_the_order_fails(tmp_path):
+def test_winner_against_the_order_leaves_no_tau(tmp_path):
     folder = make_run(tmp_path / "run")
     offset_run(folder / "sweep_r2_1e-14.dat", -1e-14, "g1", model("r2", 1e-14))
-    with pytest.raises(mutex.MutexError, match="sweep_r2_1e-14.dat: G1 won, where R2 led"):
-        mutex.analyse(folder)
+    figures = mutex.analyse(folder)
+    assert figures["fit"] is None
+    assert "sweep_r2_1e-14.dat: G1 won, where R2 led" in figures["tau_error"]
+    assert figures["filter"] == pytest.approx(2e-6 / VDD, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("name, winner", [("bracket_low.dat", "g1"), ("bracket_high.dat", "g2")])
-def test_bracket_that_misses_the_balance_fails(run, name, winner):
+def test_bracket_that_misses_the_balance_leaves_no_tau(run, name, winner):
     offset_run(run / name, -10e-12 if name == "bracket_low.dat" else 11e-12, winner, 300e-12)
-    with pytest.raises(mutex.MutexError, match=f"{name}: .* so the bisection's range does not hold the balance point"):
-        mutex.analyse(run)
+    figures = mutex.analyse(run)
+    assert figures["fit"] is None
+    assert re.search(f"{name}: .* so the bisection's range does not hold the balance point", figures["tau_error"])
 
 
 # FILTER
@@ -344,11 +348,18 @@ def test_bad_file_fails(case, message):
         mutex.read_waveform(CASES / case)
 
 
-@pytest.mark.parametrize("case", ["empty.dat", "garbled.dat", "no_crossing.dat"])
+@pytest.mark.parametrize("case", ["empty.dat", "garbled.dat"])
 def test_bad_sweep_file_fails_the_run(run, case):
     shutil.copy(CASES / case, run / "sweep_r1_1e-14.dat")
     with pytest.raises(mutex.MutexError, match="sweep_r1_1e-14.dat"):
         mutex.analyse(run)
+
+
+def test_sweep_file_with_no_grant_leaves_no_tau(run):
+    shutil.copy(CASES / "no_crossing.dat", run / "sweep_r1_1e-14.dat")
+    figures = mutex.analyse(run)
+    assert figures["fit"] is None
+    assert "sweep_r1_1e-14.dat" in figures["tau_error"]
 
 
 @pytest.mark.parametrize("name, message", [
@@ -397,6 +408,19 @@ def test_main_prints_three_figures(run, monkeypatch, capsys):
     summary = dict(line.split(" = ") for line in (run / "fit.txt").read_text().splitlines())
     assert summary["corner"] == "typ" and summary["temp"] == "25"
     assert float(summary["window_r2_s"]) == pytest.approx(15e-12, rel=1e-4, abs=0)
+
+
+def test_main_without_tau_prints_the_other_two(run, monkeypatch, capsys):
+    offset_run(run / "sweep_r2_1e-14.dat", -1e-14, "g1", model("r2", 1e-14))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VSCALE", "1.0")
+    assert mutex.main() == 0
+    captured = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in captured.out.splitlines()] == ["overlap_pct", "filter_pct"]
+    assert "mutex: no tau from this run: sweep_r2_1e-14.dat: G1 won" in captured.err
+    assert not (run / "resolution.csv").exists()
+    assert "tau_error = sweep_r2_1e-14.dat" in (run / "fit.txt").read_text()
 
 
 def test_main_fails_with_a_message(run, monkeypatch, capsys):

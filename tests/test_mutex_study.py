@@ -346,3 +346,11 @@ def test_svg_of_nothing_fails():
 def test_plot_needs_its_runs():
     with pytest.raises(mutex_study.StudyError, match="no MUTEX2 run at typ, nominal VDD and 25 C"):
         mutex_study.plotted_series([record(50e-12, (1e-11, 1e-11), (2e-10, 2e-10), corner="slow")])
+
+
+def test_fit_of_a_run_without_tau_fails(tmp_path):
+    path = tmp_path / "fit.txt"
+    path.write_text("corner = typ\ntemp = 25\nvscale = 1\noverlap_pct = 0.01\nfilter_pct = 0.001\n"
+                    "tau_error = sweep_r2_1e-14.dat: G1 won, where R2 led from the balance point\n")
+    with pytest.raises(mutex_study.StudyError, match="gave no tau: sweep_r2_1e-14.dat"):
+        mutex_study.read_fit(path)

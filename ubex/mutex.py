@@ -265,7 +265,11 @@ def bisect_files(folder):
 
 
 def analyse(folder, expected=None):
-    """Every figure of one run of the bench, from the waveform files in folder."""
+    """Every figure of one run of the bench, from the waveform files in folder.
+
+    A run whose resolution times cannot give tau still gives the overlap and the filter
+    level; figures["tau_error"] then says why, and figures["fit"] is None.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise MutexError(f"no run folder {folder}")
@@ -276,45 +280,54 @@ def analyse(folder, expected=None):
         supplies.append(supply(wave, path.name, expected))
         return wave
 
-    # Bracket of the bisection
-    for name, request, grant in (("bracket_low.dat", "r2", "g2"), ("bracket_high.dat", "r1", "g1")):
-        wave = load(folder / name)
-        _, leader, winner = resolution(wave, name, supplies[-1])
+    # WAVEFORMS
+    brackets = {name: load(folder / name) for name in ("bracket_low.dat", "bracket_high.dat")}
+    bisection = [(path, load(path)) for path in bisect_files(folder)]
+    sweep = [(path, order, offset, load(path)) for path, (order, offset) in sweep_files(folder).items()]
+    filter_wave = load(folder / "filter.dat", FILTER_COLUMNS)
+    if max(supplies) - min(supplies) > SUPPLY_TOLERANCE * max(supplies):
+        raise MutexError(f"VDD differs between the files of the run, from {min(supplies):g} to {max(supplies):g} V")
+    vdd = supplies[0]
+
+    # OVERLAP AND FILTER
+    for name, wave in brackets.items():
+        peaks.append((overlap(wave) / vdd, name))
+    for path, wave in bisection:
+        peaks.append((overlap(wave) / vdd, path.name))
+    for path, _, _, wave in sweep:
+        peaks.append((overlap(wave) / vdd, path.name))
+    held = held_peak(filter_wave, "filter.dat", vdd) / vdd
+    worst_overlap, worst_file = max(peaks)
+    figures = {"vdd": vdd, "overlap": worst_overlap, "overlap_file": worst_file, "filter": held,
+               "fit": None, "tau_error": None}
+    try:
+        figures |= resolution_figures(brackets, sweep, vdd)
+    except MutexError as error:
+        figures["tau_error"] = str(error)
+    return figures
+
+
+def resolution_figures(brackets, sweep, vdd):
+    """Resolution times, the fit, windows and balance point of the sweep."""
+    for (name, wave), request, grant in zip(brackets.items(), ("r2", "r1"), ("g2", "g1")):
+        _, leader, winner = resolution(wave, name, vdd)
         if (leader, winner) != (request, grant):
             raise MutexError(f"{name}: {leader.upper()} led and {winner.upper()} won, so the bisection's range does "
                              f"not hold the balance point")
-        peaks.append((overlap(wave) / supplies[-1], name))
-    for path in bisect_files(folder):
-        wave = load(path)
-        peaks.append((overlap(wave) / supplies[-1], path.name))
-
-    # Sweep
     points, rows, balances = [], [], []
-    for path, (order, offset) in sweep_files(folder).items():
-        wave = load(path)
-        vdd = supplies[-1]
+    level = THRESHOLD * vdd
+    for path, order, offset, wave in sweep:
         time, _, winner = resolution(wave, path.name, vdd)
         if winner != ORDERS[order]:
             raise MutexError(f"{path.name}: {winner.upper()} won, where {order.upper()} led from the balance point")
         points.append((offset, order, time))
         rows.append((offset, order, time, winner))
-        level = THRESHOLD * vdd
         signed = offset if order == "r1" else -offset
         balances.append(first_rise(wave, "v(r2)", level) - first_rise(wave, "v(r1)", level) - signed)
-        peaks.append((overlap(wave) / vdd, path.name))
-
-    # Filter
-    wave = load(folder / "filter.dat", FILTER_COLUMNS)
-    held = held_peak(wave, "filter.dat", supplies[-1]) / supplies[-1]
-
-    if max(supplies) - min(supplies) > SUPPLY_TOLERANCE * max(supplies):
-        raise MutexError(f"VDD differs between the files of the run, from {min(supplies):g} to {max(supplies):g} V")
     result = fit(points)
     delays = large_offset_delays(points)
     windows = {order: result.window(order, delay) for order, delay in delays.items()}
-    worst_overlap, worst_file = max(peaks)
-    return {"vdd": supplies[0], "overlap": worst_overlap, "overlap_file": worst_file, "filter": held,
-            "fit": result, "delays": delays, "windows": windows, "balance": sum(balances) / len(balances),
+    return {"fit": result, "delays": delays, "windows": windows, "balance": sum(balances) / len(balances),
             "rows": sorted(rows, key=lambda row: (row[1], row[0]))}
 
 
@@ -331,9 +344,13 @@ def summary(figures, environment=os.environ):
     values = {name.lower(): environment[f"SIGNOFF_{name}"] for name in ("CORNER", "TEMP", "VSCALE")
               if f"SIGNOFF_{name}" in environment}
     values |= {"vdd_v": figures["vdd"], "overlap_pct": 100 * figures["overlap"], "overlap_file": figures["overlap_file"],
-              "filter_pct": 100 * figures["filter"], "tau_s": fit_result.tau,
-              "residual_s": fit_result.residual, "fitted_points": fit_result.points,
-              "balance_s": figures["balance"]}
+               "filter_pct": 100 * figures["filter"]}
+    if fit_result is None:
+        values["tau_error"] = figures["tau_error"]
+        return "".join(f"{key} = {value:.6g}\n" if not isinstance(value, str) else f"{key} = {value}\n"
+                       for key, value in values.items())
+    values |= {"tau_s": fit_result.tau, "residual_s": fit_result.residual, "fitted_points": fit_result.points,
+               "balance_s": figures["balance"]}
     for order in ORDERS:
         values[f"intercept_{order}_s"] = fit_result.intercepts[order]
         values[f"delay_{order}_s"] = figures["delays"][order]
@@ -352,10 +369,16 @@ def main():
     except MutexError as error:
         print(f"mutex: {error}", file=sys.stderr)
         return 1
-    (Path(folder) / "resolution.csv").write_text(table(figures))
     (Path(folder) / "fit.txt").write_text(summary(figures))
     print(f"overlap_pct = {100 * figures['overlap']:.4g}")
     print(f"filter_pct = {100 * figures['filter']:.4g}")
+
+    # A run with no tau still gives the other two rows their values; the tau row then has
+    # none from this run, which fails it.
+    if figures["fit"] is None:
+        print(f"mutex: no tau from this run: {figures['tau_error']}", file=sys.stderr)
+        return 0
+    (Path(folder) / "resolution.csv").write_text(table(figures))
     print(f"tau_ps = {figures['fit'].tau * 1e12:.4g}")
     return 0
 

@@ -91,6 +91,8 @@ def read_fit(path):
             values[key.strip()] = float(value)
         except ValueError:
             values[key.strip()] = value.strip()
+    if "tau_error" in values:
+        raise StudyError(f"{path}: the run gave no tau: {values['tau_error']}")
     for key in ("corner", "temp", "vscale", "tau_s", "delay_r1_s", "delay_r2_s", "window_r1_s", "window_r2_s"):
         if key not in values:
             raise StudyError(f"{path} gives no {key}")
@@ -184,6 +186,8 @@ def tolerance_check(record, out):
     shutil.copy(record["folder"] / "cells.spice", folder / "cells.spice")
     _, seconds = characterise.run_ngspice(folder, tightened((record["folder"] / "run.sp").read_text()))
     figures = mutex.analyse(folder, record["vdd"])
+    if figures["fit"] is None:
+        raise StudyError(f"the tightened run gave no tau: {figures['tau_error']}")
     tau = figures["fit"].tau
     if abs(tau / record["tau"] - 1) > TAU_AGREEMENT:
         raise StudyError(f"tau is {record['tau'] * 1e12:.4g} ps at reltol={BENCH_RELTOL} and {tau * 1e12:.4g} ps at "

@@ -21,7 +21,7 @@ The other cells of the plan, the macro and the studies that are not built yet ar
 | `make` | sets up the Python environment, rebuilds every listed cell and view from source, and runs `signoff run signoff/ubex.toml` |
 | `make test` | sets up, rebuilds every cell and view, runs pytest on the project's own code, then `signoff run` |
 
-`make cells`, `make views` and `make signoff` run one stage. `make views` writes the LEF by Magic, extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice, and writes one Liberty file a corner and a Verilog model a cell (doc/characterisation.rst). `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/ for a commit, and `make datasheets` writes the cell datasheets in doc/datasheets/. `make strawman` redraws the template strawman and runs the kit's DRC on it. `make study` reruns the shifters' sizing sweep and `make study-compare` their comparison with the kit's LevelUp (doc/shifter_study.rst); neither is part of the build.
+`make cells`, `make views` and `make signoff` run one stage. `make views` writes the LEF by Magic, extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice, and writes one Liberty file a corner and a Verilog model a cell (doc/characterisation.rst). `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/ for a commit, and `make datasheets` writes the cell datasheets in doc/datasheets/. `make strawman` redraws the template strawman and runs the kit's DRC on it. `make study` reruns the shifters' sizing sweep and `make study-compare` their comparison with the kit's LevelUp (doc/shifter_study.rst). `make mutex-study` runs the mutex bench on the extracted MUTEX2 at both corners and the kit's sg13g2_dfrbp_1 beside it, and writes the tables and plot of doc/mutex.rst. None of the three is part of the build.
 
 ## Views
 
