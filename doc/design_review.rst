@@ -54,7 +54,7 @@ First review
      - A cut mutex filter with strong output inverters leaves each grant at only 4 to 19 % of VDD, under the 50 % exclusion limit.
      - moderate
      - A filter row holds the latch metastable for 1 ns and allows 2 % of VDD.
-     - Row mutex_filter and the filter-cut fault, with MUTEX2.
+     - Row mutex_filter at both corners, the VDD box points and three temperatures in ``signoff run``, where MUTEX2's grants stay below 0.001 % of VDD; the planted fault mutex_filter_cut raises them to 100 % at every point and is caught (note MUTEX2 and its resolution time, section Testbench).
    * - 9
      - A TSCC pull-down sized at the slow corner can stick at its own supply box corner (1.026 V with 3.15 V).
      - moderate

@@ -110,13 +110,18 @@ The deck makes four kinds of run:
 
 The resolution time runs from the earlier request's 50 % point to the first grant's 50 % point. The fit takes every sweep run whose offset lies from 1e-15 to 1e-13 s, in both orders, with one slope and an intercept for each order, so that a layout whose two sides differ in delay still gives one τ. Each order's window is the offset at which its fitted line meets its delay at large offset, the resolution time at 1e-9 s.
 
-The post script takes VDD from each file's own VDD column, which must be steady and agree within 0.1 % with SIGNOFF_VDD times SIGNOFF_VSCALE, both of which signoff sets. It exits non-zero with a message on any of these:
+The post script takes VDD from each file's own VDD column, which must be steady and agree within 0.1 % with SIGNOFF_VDD times SIGNOFF_VSCALE, both of which signoff sets. It exits non-zero with a message, so that signoff voids the run, on any of these:
 
 - a missing, empty or garbled waveform file, a bisection step or sweep offset missing from one order, or a file whose name gives no order and offset
-- a request or grant that never crosses 50 % where the figure needs it
-- a bracket whose expected request does not win, or a sweep run won by the request that trails from the balance point
 - a filter run that does not cover the first 1 ns, in which a request is low, or in which n1 and n2 stand more than 1 % of VDD apart
+
+It prints the overlap and filter figures but no τ, and says why in the run's log, on any of these:
+
+- a request or grant of the sweep that never crosses 50 %
+- a bracket whose expected request does not win, or a sweep run won by the request that trails from the balance point
 - fewer than three fitted points in either order, no run at 1e-10 s or more, a τ that is not positive, or a point more than 0.1 τ from its line
+
+The mutex_tau row then has no value from that run, which fails it, while the exclusion and filter rows are still judged. A planted fault that cuts the filter bends the resolution curve as well, and this keeps its filter row from being voided along with τ.
 
 ``tests/test_mutex.py`` runs the post script on synthetic waveforms with a known τ and window and on the files in ``tests/cases/mutex/``.
 
@@ -196,4 +201,4 @@ For a synchroniser with resolution allowance t_r, MTBF = exp(t_r / τ) / (T_w ·
    :file: mutex_mtbf.csv
    :header-rows: 2
 
-That worst case is far short of anything a datasheet can promise. The per-row MTBF in the τ table shows where it comes from: every typ box point gives more than 1e22 s and the slow corner at 1.134 V more than 4e8 s, but the slow corner at 1.026 V gives 8.8e3 s at 25 °C and 0.49 s at −40 °C. The kit's flip-flop has the larger τ at that point, so a latch of the kit's own design fares no better there. The allowance that a given MTBF needs follows from the same formula, t_r = τ · ln(MTBF · T_w · f_clock · f_data).
+That worst case is far short of anything a datasheet can promise. The per-row MTBF in the τ table shows where it comes from: every typ box point gives more than 1e22 s and the slow corner at 1.134 V more than 4e8 s, but the slow corner at 1.026 V gives 8.8e3 s at 25 °C and 0.49 s at −40 °C. The kit's flip-flop has the larger τ at that point, so a latch of the kit's own design fares no better there. The allowance that a given MTBF needs follows from the same formula, t_r = τ · ln(MTBF · T_w · f_clock · f_data). For ten years at the worst point it is 409 ps × ln(3.16e8 s × 54.6 ps × 1e16 Hz²) = 13.4 ns, more than a whole period at 100 MHz. The crossing therefore cannot promise the half-period allowance at the slow corner's low box point. The integration must take ACK through the plan's two kit flip-flops (with CLK tied high) there, or run its clock slower, and signoff/pending keeps this open until the macro's datasheet states it.
