@@ -359,25 +359,31 @@ def test_two_supply_tables_read_back_by_libread(tmp_path):
             assert grid.at(0.6, 0.06) == pytest.approx(1e12 * expected["A>Y:1"]["energy:VDDH"][3][3], rel=1e-5)
 
 
-@pytest.mark.parametrize("corner", [CORNER, SLOW], ids=["typ", "slow"])
-def test_opensta_and_yosys_read_the_two_supply_library(tmp_path, corner):
-    names = ("TAP", "C2", *SHIFTERS) if corner.name == "typ" else ("TAP", *SHIFTERS)
-    path = write_shifters(tmp_path, names, corner)
+def read_in_opensta_and_yosys(tmp_path, path, names, corner, reported):
+    """OpenSTA's report of one cell, after OpenSTA and Yosys have read the library with no warning."""
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells ubex_{corner.name}/*]]\"\n"
-                      f"report_lib_cell ubex_{corner.name}/LSUP_TSCC\n")
+                      f"report_lib_cell ubex_{corner.name}/{reported}\n")
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert f"cells {len(names)}" in output, output
-    assert re.search(r"(?m)^ VDDH power$", output), output
+    report = run.stdout + run.stderr
+    assert run.returncode == 0, report
+    assert "Warning" not in report and "Error" not in report, report
+    assert f"cells {len(names)}" in report, report
 
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
     assert f"Imported {len(names)} cell types from liberty file." in output, output
+    return report
+
+
+@pytest.mark.parametrize("corner", [CORNER, SLOW], ids=["typ", "slow"])
+def test_opensta_and_yosys_read_the_two_supply_library(tmp_path, corner):
+    names = ("TAP", "C2", *SHIFTERS) if corner.name == "typ" else ("TAP", *SHIFTERS)
+    path = write_shifters(tmp_path, names, corner)
+    report = read_in_opensta_and_yosys(tmp_path, path, names, corner, "LSUP_TSCC")
+    assert re.search(r"(?m)^ VDDH power$", report), report
 
 
 # MUTEX2
@@ -507,19 +513,6 @@ def test_side_equal_to_the_default_passes(tmp_path):
 def test_opensta_and_yosys_read_the_mutex(tmp_path, corner):
     names = ("TAP", "MUTEX2", *SHIFTERS)
     path = write_shifters(tmp_path, names, corner)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells ubex_{corner.name}/*]]\"\n"
-                      f"report_lib_cell ubex_{corner.name}/MUTEX2\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert f"cells {len(names)}" in output, output
-    assert re.search(r"(?m)^ R1 -> G1\n  combinational\n  when R2\n  v -> v$", output), output
-    assert re.search(r"(?m)^ R1 -> G2\n  combinational\n  v -> \^$", output), output
-
-    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
-    assert f"Imported {len(names)} cell types from liberty file." in output, output
+    report = read_in_opensta_and_yosys(tmp_path, path, names, corner, "MUTEX2")
+    assert re.search(r"(?m)^ R1 -> G1\n  combinational\n  when R2\n  v -> v$", report), report
+    assert re.search(r"(?m)^ R1 -> G2\n  combinational\n  v -> \^$", report), report
