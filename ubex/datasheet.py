@@ -28,7 +28,8 @@ KIT_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 KIT_LIBRARY = "sg13g2_stdcell"
 NEIGHBOURS = {"C2": (("sg13g2_inv_1", "A", "Y"), ("sg13g2_inv_2", "A", "Y"), ("sg13g2_a21o_1", "A1", "X"))}
 
-TITLES = {"C2": "Muller C-element", "MUTEX2": "mutual exclusion element", "TAP": "well and substrate tie"}
+TITLES = {"C2": "Muller C-element", "MUTEX2": "mutual exclusion element", "TAP": "well and substrate tie",
+          "LSUP_TSCC": "up-shifter, two-stage cross-coupled", "LSDN": "down-shifter"}
 TIES = {"TAP": "TAP ties the NWell of the VDD band to VDD and the substrate to VSS."}
 
 # CELLS WHOSE STATETABLE NEEDS WORDS
