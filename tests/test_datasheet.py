@@ -380,3 +380,24 @@ def test_timing_group_without_tables_fails(tmp_path):
     broken = datasheet.Inputs(**{**inputs.__dict__, "libraries": {**inputs.libraries, "typ": datasheet.read_library(path)}})
     with pytest.raises(datasheet.DatasheetError, match="MUTEX2 R1 to G2 in .* has no delay table"):
         datasheet.datasheet("MUTEX2", broken)
+
+
+# ROWS OF A CELL
+
+def test_rows_by_cell_and_by_deck(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "mutex.sp").write_text("title\nXDUT r1 r2 g1 g2 vdd 0 MUTEX2\nXM1 a b c d sg13_lv_nmos w=1u\n")
+    config = {"bench": [{"name": "mutex", "deck": "benches/mutex.sp"}, {"name": "tap", "deck": "benches/tap.sp"}],
+              "spec": [{"name": "mutex_filter", "figure": "mutex.filter_pct"},
+                       {"name": "tap_leakage", "figure": "tap.leak_pa", "cell": "TAP"},
+                       {"name": "bundling_n4", "figure": "bundle4.margin_ps"}]}
+    assert list(datasheet.specs_for("MUTEX2", config, tmp_path)) == ["mutex_filter"]
+    assert list(datasheet.specs_for("TAP", config, tmp_path)) == ["tap_leakage"]
+    assert datasheet.specs_for("C2", config, tmp_path) == {}
+
+
+def test_rows_with_a_missing_deck_fail(tmp_path):
+    config = {"bench": [{"name": "mutex", "deck": "benches/mutex.sp"}],
+              "spec": [{"name": "mutex_filter", "figure": "mutex.filter_pct"}]}
+    with pytest.raises(datasheet.DatasheetError, match="bench deck .*mutex.sp is missing"):
+        datasheet.specs_for("MUTEX2", config, tmp_path)

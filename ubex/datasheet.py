@@ -511,8 +511,42 @@ def limit(spec):
     return " and ".join(bound for bound in bounds if bound) or "none"
 
 
+def deck_cells(path):
+    """Names of the subcircuits that a bench deck instantiates."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"the bench deck {path} is missing") from None
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                found.add(names[-1])
+    return found
+
+
+def specs_for(name, config, root=ROOT):
+    """{row: spec} of the rows that bear on a cell: those that name it, and those without a cell whose bench's deck
+    instantiates it."""
+    decks = {bench.get("name"): bench.get("deck") for bench in config.get("bench", [])}
+    found = {}
+    for spec in config.get("spec", []):
+        if "name" not in spec:
+            continue
+        if "cell" in spec:
+            if spec["cell"] == name:
+                found[spec["name"]] = spec
+            continue
+        deck = decks.get(str(spec.get("figure", "")).split(".")[0])
+        if deck and name in deck_cells(Path(root) / deck):
+            found[spec["name"]] = spec
+    return found
+
+
 def bench_section(name, inputs, physical):
-    specs = {spec["name"]: spec for spec in inputs.config["spec"] if spec.get("cell") == name and "name" in spec}
+    specs = specs_for(name, inputs.config)
     if not specs and not physical:
         return []
     lines = heading("Bench figures", "-")
