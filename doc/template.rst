@@ -179,7 +179,7 @@ The same C2 drawn with klayout.db, with both transistor rows on one gate order a
 
 MUTEX2 goes through the same script with three additions, and passes the same six checks (CI build of commit 68e3961). It is 14.40 um wide (30 sites).
 
-- lclayout's Euler placer tries every pair of NMOS and PMOS row orders, and had not finished on MUTEX2's 20 devices after a CPU-minute; its hierarchical placer had not finished after four and a half (both stopped by hand). MUTEX2's placement is therefore written by hand in ``layout/MUTEX2.placement.json``: the latch in the middle on one gate order in both rows (n2, R1, R2, n1), a filter column on each side, and the two output inverters at each end, with a diffusion break between the groups. lclayout writes a placement back into the file it reads, so the script hands it a copy in build/lclayout.
+- lclayout's Euler placer tries every pair of NMOS and PMOS row orders, and had not finished on MUTEX2's 20 devices after a CPU-minute; its hierarchical placer had not finished after four and a half (both runs were stopped there). MUTEX2's placement is therefore written by hand in ``layout/MUTEX2.placement.json``: the latch in the middle on one gate order in both rows (n2, R1, R2, n1), a filter column on each side, and the two output inverters at each end, with a diffusion break between the groups. lclayout writes a placement back into the file it reads, so the script hands it a copy in build/lclayout.
 - Its router may end a pin on any Metal1 node, contact rows included, and on MUTEX2 G2 landed on one that covered no point of the pin grid. The pins' virtual routing nodes now keep only their edges to grid points (C2 routes exactly as before). Where a label then sits on a wire rather than on a pad, the pin is a contact pad of the same net lengthened along the wire to the nearest grid row, since a wire as the pin left its end pads under neither PIN nor OBS in Magic's LEF.
 - R1 and R2 each drive one gate column, so their Metal1 is a lone 0.26 um pad under M1.d (0.09 um2), which lclayout's own area fixing did not solve. The script lengthens such a pad up, down or both ways, clear of other metal by M1.b.
 
