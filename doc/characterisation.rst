@@ -79,12 +79,12 @@ Each ngspice run has one thread and its own folder under ``build/char/runs``, an
      - ngspice runs
      - Transients
      - CPU
-   * - C2, LSUP_TSCC and LSDN at typ and slow (TAP has no logic)
-     - 52
-     - 200
-     - 125.2 core-seconds
+   * - C2, LSUP_TSCC, LSDN and MUTEX2 at typ and slow (TAP has no logic)
+     - 76
+     - 300
+     - 279.2 core-seconds
 
-The figures are from the characterisation in ``.ci/run`` on a fresh clone of commit 1a39a1f on 2026-12-19, which took 19.8 s on 8 workers. Each shifter takes 7 ngspice runs and 25 transients a corner, against 12 runs and 50 transients for C2, whose two inputs each get their own runs. The plan gives the cell characterisation of the whole library about 1,500 short transients. ``tests/test_budget.py`` projects C2's count a pin onto the input pins of every planned cell and holds the total under that figure as a count.
+The figures are from the characterisation in ``.ci/run`` on a fresh clone of commit 68e3961 on 2026-12-20, which took 41.0 s on 8 workers. Each shifter takes 7 ngspice runs and 25 transients a corner, against 12 runs and 50 transients for C2 and for MUTEX2, whose two inputs each get their own runs. The plan gives the cell characterisation of the whole library about 1,500 short transients. ``tests/test_budget.py`` projects C2's count a pin onto the input pins of every planned cell and holds the total under that figure as a count.
 
 Checks
 ------
