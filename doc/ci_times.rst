@@ -1,7 +1,7 @@
 CI stage times
 ==============
 
-``make test`` prints the wall and CPU time of each stage into the CI log. The table below is from two runs of ``.ci/run`` on 2026-12-19, each on a fresh clone of commit 1a39a1f with an empty HOME. The first had the machine's 8 cores, and the second was confined to two with ``taskset -c 0,1``. Both ended in SIGNOFF OPEN with exit status 0. CPU time is user plus system time.
+``make test`` prints the wall and CPU time of each stage into the CI log. The table below is from two runs of ``.ci/run`` on 2026-12-20, each on a fresh clone with an empty HOME. The first ran commit 68e3961 on the machine's 8 cores. The second ran commit aee89b8, which differs from it in tests, documents and the datasheet writer only, confined to two cores with ``taskset -c 0,1``. Both ended in SIGNOFF OPEN with exit status 0. CPU time is user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -12,34 +12,34 @@ CI stage times
      - 2 cores, wall (s)
      - 2 cores, CPU (s)
    * - setup (venv and pinned packages)
-     - 56.5
-     - 55.5
-     - 53.3
-     - 52.3
-   * - cells (TAP, C2 by lclayout, LSUP_TSCC and LSDN by klayout.db)
-     - 22.6
-     - 23.3
-     - 22.8
-     - 22.8
+     - 49.8
+     - 48.9
+     - 46.2
+     - 45.3
+   * - cells (TAP, C2 and MUTEX2 by lclayout, LSUP_TSCC and LSDN by klayout.db)
+     - 57.5
+     - 59.3
+     - 51.1
+     - 51.1
    * - views (LEF, extraction, characterisation, Liberty, Verilog)
-     - 39.7
-     - 157.1
-     - 70.7
-     - 124.6
-   * - pytest (450 tests)
-     - 70.2
-     - 72.0
-     - 72.8
-     - 72.8
+     - 62.0
+     - 316.0
+     - 143.3
+     - 267.6
+   * - pytest (620 and 622 tests)
+     - 73.0
+     - 74.6
+     - 81.7
+     - 81.5
    * - signoff run
-     - 30.3
-     - 178.3
-     - 88.8
-     - 152.2
+     - 135.4
+     - 476.1
+     - 372.4
+     - 577.2
    * - whole run
-     - 219
+     - 378
      -
-     - 308
+     - 695
      -
 
-The whole run is about 8.1 core-minutes on 8 cores and 7.1 on two, against the plan's budget of about 100. The characterisation of C2, LSUP_TSCC and LSDN at both corners is 52 ngspice runs with 200 transients, about 125 core-seconds of the views stage. pytest runs on one core; the shifter layout test, which draws each shifter and nine schematics past a limit in KLayout, and the second-deck test of the sizing study take about 50 s of it. ``signoff run`` and the characteriser each use every core they are given, so on two cores their wall time grows while their CPU time stays about the same.
+The whole run is about 16.3 core-minutes on 8 cores and 17.0 on two, against the plan's budget of about 100. The characterisation of C2, LSUP_TSCC, LSDN and MUTEX2 at both corners is 76 ngspice runs with 300 transients, 279 core-seconds on 8 workers and 244 on two. lclayout draws MUTEX2 in about 40 s of the cells stage. In ``signoff run``, the mutex bench runs twelve times for its rows and twelve more for the planted filter-cut fault, at 10 to 14 core-seconds a run. pytest runs on one core. ``signoff run`` and the characteriser each use every core they are given, so on two cores their wall time grows while their CPU time stays about the same.
