@@ -396,6 +396,12 @@ def test_rows_by_cell_and_by_deck(tmp_path):
     assert datasheet.specs_for("C2", config, tmp_path) == {}
 
 
+def test_deck_cells_join_continuations_and_skip_the_title(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("XOR2 bench title\n* XC a b C2\nXDUT r1 r2\n+ g1 g2 vdd 0 MUTEX2\nXINV a y vdd 0 C2 m=2\n")
+    assert datasheet.deck_cells(deck) == {"MUTEX2", "C2"}
+
+
 def test_rows_with_a_missing_deck_fail(tmp_path):
     config = {"bench": [{"name": "mutex", "deck": "benches/mutex.sp"}],
               "spec": [{"name": "mutex_filter", "figure": "mutex.filter_pct"}]}

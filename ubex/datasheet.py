@@ -518,12 +518,10 @@ def deck_cells(path):
     except FileNotFoundError:
         raise DatasheetError(f"the bench deck {path} is missing") from None
     found = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX":
-            names = [word for word in words[1:] if "=" not in word]
-            if names:
-                found.add(names[-1])
+    for _, words in netlist.element_lines(netlist.logical_lines(text)[1:]):
+        names = [word for word in words[1:] if "=" not in word]
+        if words[0][0] in "xX" and names:
+            found.add(names[-1])
     return found
 
 
