@@ -242,6 +242,28 @@ def _lengthened_pad(net, others, pad, spacing):
     return None
 
 
+def _grid_points(box):
+    """Points of the pin grid that the box covers, nearest its centre first."""
+    x0 = -(-box.left // t.PIN_X_PITCH) * t.PIN_X_PITCH
+    y0 = -(-box.bottom // t.PIN_Y_PITCH) * t.PIN_Y_PITCH
+    points = [db.Point(x, y) for x in range(x0, box.right + 1, t.PIN_X_PITCH)
+              for y in range(y0, box.top + 1, t.PIN_Y_PITCH)]
+    return sorted(points, key=lambda p: (abs(p.x - box.center().x) + abs(p.y - box.center().y), p.x, p.y))
+
+
+def _with_landing(pin, net, others, spacing):
+    """The pin grown to hold a whole Via1 landing at one of its grid points, adding the least metal, or None."""
+    long, short = t.VIA1_LANDING
+    grown = []
+    for point in _grid_points(pin):
+        for half_x, half_y in ((short // 2, long // 2), (long // 2, short // 2)):
+            landing = db.Box(point.x - half_x, point.y - half_y, point.x + half_x, point.y + half_y)
+            box = pin + landing
+            if (db.Region(box) - net).is_empty() or _clear_of(box, others, spacing):
+                grown.append(box)
+    return min(grown, key=lambda box: ((db.Region(box) - net).area(), box.area()), default=None)
+
+
 def _grown_to_area(box, min_area, others, spacing):
     """The box lengthened up, down or both ways to min_area on the 5 nm grid, or None."""
     extra = -(-(-(-min_area // box.width()) - box.height()) // 10) * 10
@@ -263,12 +285,10 @@ def fit_to_template(layout, cell, pad, probes=(), min_area=90000, spacing=180):
         shapes.insert(db.Box(0, low, box.right, high))
 
     # SIGNAL PINS
-    # Magic takes a port only from the pin rectangle under its label, and its LEF has that
-    # rectangle alone as the pin, with the OBS held off it by a spacing. The pin is therefore
-    # a contact pad, so that only wires of minimum width leave it: the pad at the label, or
-    # for a label on a wire, a pad of the same net lengthened along the wire to the nearest
-    # point of the pin grid. Were the wire the pin, the pads at its ends would lie under
-    # neither PIN nor OBS.
+    # The pin shape is a contact pad on the pin grid: the pad at the label, or for a label on
+    # a wire, a pad of the same net lengthened along the wire to the nearest row of the grid.
+    # The pad then grows, where it must, to hold a whole Via1 landing at a grid point, so that
+    # a router's via lies on drawn metal and adds no step to it.
     metal_shapes = cell.shapes(layout.layer(*METAL1))
     metal = db.Region(metal_shapes).merged()
     pin_shapes = cell.shapes(layout.layer(*METAL1_PIN))
@@ -285,19 +305,24 @@ def fit_to_template(layout, cell, pad, probes=(), min_area=90000, spacing=180):
         x, y = shape.text.x, shape.text.y
         spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
         square = db.Region(db.Box(x - half, y - half, x + half, y + half))
+        net = metal.interacting(spot)
+        if net.is_empty():
+            raise RuntimeError(f"pin label {shape.text.string} is on no Metal1")
         if (square - metal).is_empty():
             pin = square.bbox()
         else:
-            net = metal.interacting(spot)
-            if net.is_empty():
-                raise RuntimeError(f"pin label {shape.text.string} is on no Metal1")
             pin = _lengthened_pad(net, metal - net, pad, spacing)
             if pin is None:
                 raise RuntimeError(f"pin {shape.text.string}: no pad of its wire reaches the pin grid")
-            metal_shapes.insert(pin)
             moved.append((shape, pin.center()))
         if not _covers_grid_point(pin):
             raise RuntimeError(f"pin {shape.text.string} at {pin} covers no point of the pin grid")
+        landed = _with_landing(pin, net, metal - net, spacing)
+        if landed is None:
+            raise RuntimeError(f"pin {shape.text.string} at {pin} cannot grow to hold a Via1 landing")
+        pin = landed
+        if not (db.Region(pin) - metal).is_empty():
+            metal_shapes.insert(pin)
         pin_shapes.insert(pin)
     for shape, point in moved:
         labels.insert(db.Text(shape.text.string, point.x, point.y))

@@ -30,5 +30,7 @@ foreach entry $env(PINS) {
         default { puts stderr "lef.tcl: unknown pin class $kind"; exit 1 }
     }
 }
-lef write $env(OUT) -hide
+# No -hide: each pin is then its whole drawn net and the obstructions are the other nets' shapes.
+# -hide walls the pad under a label in with obstruction and leaves a router no room for a Via1.
+lef write $env(OUT)
 quit -noprompt

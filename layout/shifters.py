@@ -184,16 +184,24 @@ def lv_band(c, width):
     c.box("pSD", 0, t.PSD_BAND[0], width, t.PSD_BAND[1])
 
 
+def grid_x_near(x, x_range):
+    """The point of the pin grid's columns inside x_range nearest to x, or None."""
+    return min((i * t.PIN_X_PITCH for i in range(x_range[0] // t.PIN_X_PITCH, x_range[1] // t.PIN_X_PITCH + 2)
+                if x_range[0] <= i * t.PIN_X_PITCH <= x_range[1]), key=lambda gx: abs(gx - x), default=None)
+
+
 def grid_pin(c, net, x, y, x_range, half=PAD // 2):
-    """A Metal1 pin around (x, y) that reaches the nearest point of the pin grid inside x_range."""
-    grid_x = min((i * t.PIN_X_PITCH for i in range(x_range[0] // t.PIN_X_PITCH, x_range[1] // t.PIN_X_PITCH + 2)
-                  if x_range[0] <= i * t.PIN_X_PITCH <= x_range[1]), key=lambda gx: abs(gx - x), default=None)
+    """A Metal1 pin around (x, y) that holds a whole Via1 landing at the nearest point of the pin grid inside x_range."""
+    grid_x = grid_x_near(x, x_range)
     grid_y = round(y / t.PIN_Y_PITCH) * t.PIN_Y_PITCH
     if grid_x is None or abs(grid_y - y) > half - 20:
         raise LayoutError(f"pin {net} at ({x}, {y}) is out of reach of the pin grid")
-    x0, x1 = min(x - half, grid_x - 80), max(x + half, grid_x + 80)
-    c.box("Metal1", x0, y - half, x1, y + half)
-    c.box("Metal1.pin", x0, y - half, x1, y + half)
+    long, short = t.VIA1_LANDING
+    half_x, half_y = (short // 2, long // 2) if 2 * half >= long else (long // 2, short // 2)
+    x0, x1 = min(x - half, grid_x - half_x), max(x + half, grid_x + half_x)
+    y0, y1 = min(y - half, grid_y - half_y), max(y + half, grid_y + half_y)
+    c.box("Metal1", x0, y0, x1, y1)
+    c.box("Metal1.pin", x0, y0, x1, y1)
     c.label("Metal1", net, grid_x, grid_y)
 
 
@@ -368,8 +376,13 @@ def draw_lsup_tscc(layout, schematic=None):
     c.box("GatPoly", gate.left, mn0.activ.top, gate.right, mp0.activ.bottom)
     c.box("GatPoly", gate.left, gap_y - POLY_PAD // 2, a_spine + POLY_PAD // 2, gap_y + POLY_PAD // 2)
     c.box("Cont", a_spine - 80, gap_y - 80, a_spine + 80, gap_y + 80)
-    via1(c, a_spine, gap_y)
-    m2_v(c, a_spine, contact_y, gap_y)
+
+    # A's wire down to MN2 runs on a Metal2 track, with its top via at the pin's grid point, so
+    # that a router's Metal2 or Via1 at the pin meets the wire and forms no notch with it.
+    a_track = grid_x_near(a_spine, (a_spine, a_spine + t.SITE_WIDTH))
+    via1(c, a_track, gap_y)
+    m2_v(c, a_track, contact_y, gap_y)
+    c.box("Metal2", a_spine - 105, contact_y - 145, a_track + M2_W // 2, contact_y + 145)
     grid_pin(c, "A", a_spine, gap_y, (a_spine, a_spine + t.SITE_WIDTH))
     drain, source = mn0.columns
     drain_p, source_p = mp0.columns

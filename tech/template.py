@@ -10,6 +10,7 @@ SITE_NAME = "UbexSite"
 SITE_WIDTH = 480              # Metal2 vertical pitch
 PIN_X_PITCH = SITE_WIDTH
 PIN_Y_PITCH = TRACK
+VIA1_LANDING = (290, 210)     # Metal1 under a Via1 of the technology LEF, V1.c1 at the ends and V1.c at the sides
 
 # RAILS
 RAIL_WIDTH = 440              # Metal1, centred on y = 0 (VSS) and y = HEIGHT (VDD)

@@ -107,7 +107,7 @@ def test_fit_bands_and_pins():
         band = db.Region(cell.shapes(layout.layer(*spec)))
         assert (band ^ db.Region(db.Box(0, t.Y_NW, 960, t.HEIGHT))).is_empty()
     pins = sorted(str(shape.bbox()) for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each())
-    assert pins == sorted([str(db.Box(0, -220, 960, 220)), str(db.Box(350, 1550, 610, 1810))])
+    assert pins == sorted([str(db.Box(0, -220, 960, 220)), str(db.Box(350, 1535, 610, 1825))])
     assert not any(shape.is_text() for shape in cell.shapes(layout.layer(*c2.METAL1)).each())
 
 
@@ -115,7 +115,7 @@ def test_fit_pin_on_wire():
     layout, cell = _cell(label=(480, 2520))
     c2.fit_to_template(layout, cell, 260)
     pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
-    assert db.Box(350, 1550, 610, 1810) in pins
+    assert db.Box(350, 1535, 610, 1825) in pins
     labels = [shape.text for shape in cell.shapes(layout.layer(*c2.METAL1_LABEL)).each() if shape.text.string == "A"]
     assert [(text.x, text.y) for text in labels] == [(480, 1680)]
 
@@ -135,9 +135,9 @@ def test_fit_pad_lengthened_to_grid():
     layout, cell = _wire_cell()
     c2.fit_to_template(layout, cell, 260)
     pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
-    assert db.Box(350, 840, 610, 1150) in pins
+    assert db.Box(350, 695, 610, 1150) in pins
     metal = db.Region(cell.shapes(layout.layer(*c2.METAL1)))
-    assert (db.Region(db.Box(350, 840, 610, 1150)) - metal).is_empty()
+    assert (db.Region(db.Box(350, 695, 610, 1150)) - metal).is_empty()
     labels = [shape.text for shape in cell.shapes(layout.layer(*c2.METAL1_LABEL)).each() if shape.text.string == "A"]
     assert [(text.x, text.y) for text in labels] == [(480, 995)]
 
@@ -147,7 +147,7 @@ def test_fit_pad_lengthened_the_other_way():
     layout, cell = _wire_cell(blocker=db.Box(350, 540, 610, 700))
     c2.fit_to_template(layout, cell, 260)
     pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each()]
-    assert db.Box(350, 890, 610, 1260) in pins
+    assert db.Box(350, 890, 610, 1405) in pins
 
 
 def test_fit_pad_blocked_both_ways():
@@ -161,14 +161,14 @@ def test_fit_lone_pad_grown_to_area():
     layout, cell = _cell(wire=False)
     c2.fit_to_template(layout, cell, 260, min_area=90000, spacing=180)
     metal = db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()
-    assert [piece.bbox() for piece in metal.each()] == [db.Box(350, 1550, 610, 1900)]
+    assert [piece.bbox() for piece in metal.each()] == [db.Box(350, 1535, 610, 1885)]
 
 
 def test_fit_pad_at_area_not_grown():
     layout, cell = _cell(wire=False)
-    c2.fit_to_template(layout, cell, 260, min_area=67600, spacing=180)
+    c2.fit_to_template(layout, cell, 260, min_area=75400, spacing=180)
     metal = db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()
-    assert [piece.bbox() for piece in metal.each()] == [db.Box(350, 1550, 610, 1810)]
+    assert [piece.bbox() for piece in metal.each()] == [db.Box(350, 1535, 610, 1825)]
 
 
 def test_fit_lone_pad_grows_down():
@@ -177,7 +177,7 @@ def test_fit_lone_pad_grows_down():
     cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(350, 2300, 610, 2400))
     c2.fit_to_template(layout, cell, 260, min_area=90000, spacing=180)
     metal = db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged()
-    assert db.Box(350, 1460, 610, 1810) in [piece.bbox() for piece in metal.each()]
+    assert db.Box(335, 1490, 625, 1810) in [piece.bbox() for piece in metal.each()]
 
 
 def test_fit_lone_pad_cannot_grow():
@@ -186,6 +186,65 @@ def test_fit_lone_pad_cannot_grow():
     cell.shapes(layout.layer(*c2.METAL1)).insert(db.Box(350, 1900, 610, 2000))
     with pytest.raises(RuntimeError):
         c2.fit_to_template(layout, cell, 260, min_area=90000, spacing=180)
+
+
+# VIA1 LANDING on the pin grid
+def _pad_cell(pad, *blockers):
+    layout, cell = _cell(wire=False)
+    metal = cell.shapes(layout.layer(*c2.METAL1))
+    metal.clear()
+    metal.insert(pad)
+    for blocker in blockers:
+        metal.insert(blocker)
+    return layout, cell
+
+
+def _pin(layout, cell):
+    pins = [shape.bbox() for shape in cell.shapes(layout.layer(*c2.METAL1_PIN)).each() if shape.bbox().width() < 960]
+    assert len(pins) == 1
+    return pins[0]
+
+
+def _metal(layout, cell):
+    return [piece.bbox() for piece in db.Region(cell.shapes(layout.layer(*c2.METAL1))).merged().each()]
+
+
+def test_fit_tall_pad_holds_landing():
+    layout, cell = _pad_cell(db.Box(350, 1505, 610, 1855))
+    c2.fit_to_template(layout, cell, 260, min_area=0)
+    assert _pin(layout, cell) == db.Box(350, 1535, 610, 1825)
+    assert _metal(layout, cell) == [db.Box(350, 1505, 610, 1855)]
+
+
+def test_fit_wide_pad_holds_landing():
+    layout, cell = _pad_cell(db.Box(330, 1550, 630, 1810))
+    c2.fit_to_template(layout, cell, 260, min_area=0)
+    assert _pin(layout, cell) == db.Box(335, 1550, 625, 1810)
+    assert _metal(layout, cell) == [db.Box(330, 1550, 630, 1810)]
+
+
+def test_fit_pad_just_short_of_landing_grows():
+    layout, cell = _pad_cell(db.Box(350, 1540, 610, 1820))
+    c2.fit_to_template(layout, cell, 260, min_area=0)
+    assert _pin(layout, cell) == db.Box(350, 1535, 610, 1825)
+
+
+def test_fit_landing_across_when_blocked_above():
+    layout, cell = _pad_cell(db.Box(350, 1550, 610, 1810), db.Box(350, 2000, 610, 2300))
+    c2.fit_to_template(layout, cell, 260, min_area=0)
+    assert _pin(layout, cell) == db.Box(335, 1550, 625, 1810)
+
+
+def test_fit_landing_along_when_blocked_beside():
+    layout, cell = _pad_cell(db.Box(350, 1550, 610, 1810), db.Box(800, 1400, 900, 2000))
+    c2.fit_to_template(layout, cell, 260, min_area=0)
+    assert _pin(layout, cell) == db.Box(350, 1535, 610, 1825)
+
+
+def test_fit_landing_blocked_both_ways():
+    layout, cell = _pad_cell(db.Box(350, 1550, 610, 1810), db.Box(350, 2000, 610, 2300), db.Box(800, 1400, 900, 2000))
+    with pytest.raises(RuntimeError, match="Via1 landing"):
+        c2.fit_to_template(layout, cell, 260, min_area=0)
 
 
 def test_fit_probe_label_makes_no_pin():

@@ -47,6 +47,23 @@ def test_cell_is_drawn_with_its_pins_on_the_site(tmp_path, cell):
     assert labels == set(ports)
     assert len(list(layout.each_cell())) == 1
 
+    # every signal pin holds a Via1 landing at its label, which is on the pin grid
+    metal = db.Region(top.shapes(layout.layer(8, 0))).merged()
+    long, short = 290, 210
+    for shape in top.shapes(layout.layer(8, 25)).each():
+        if not shape.is_text() or shape.text_string in ("VDD", "VDDH", "VSS"):
+            continue
+        x, y = shape.text.x, shape.text.y
+        assert x % 480 == 0 and y % 420 == 0, shape.text_string
+        landings = [db.Box(x - w // 2, y - h // 2, x + w // 2, y + h // 2) for w, h in ((long, short), (short, long))]
+        assert any((db.Region(box) - metal).is_empty() for box in landings), shape.text_string
+
+    # LSUP_TSCC's input wire runs down the Metal2 track through its pin's grid point
+    if cell == "LSUP_TSCC":
+        a = [shape.text for shape in top.shapes(layout.layer(8, 25)).each() if shape.is_text() and shape.text_string == "A"][0]
+        wire = db.Region(db.Box(a.x - 100, a.y - 4000, a.x + 100, a.y))
+        assert (wire - db.Region(top.shapes(layout.layer(10, 0)))).is_empty()
+
 
 # A finger just past each band's limit, and schematics the script cannot draw
 @pytest.mark.parametrize("cell, old, new, message", [

@@ -61,3 +61,42 @@ def test_missing_cell_fails(tmp_path):
     write_gds(tmp_path / "x.gds", (0, 0, 960, 10080))
     with pytest.raises(views.ViewError, match="no cell C2"):
         views.cell_size_um(str(tmp_path / "x.gds"), "C2")
+
+
+# GATPOLY LEFT OUT OF THE LEF
+LEF = """MACRO X
+  PIN A
+    PORT
+      LAYER GatPoly ;
+        RECT 0.1 0.1 0.2 0.2 ;
+      LAYER Metal1 ;
+        RECT 0.3 0.3 0.5 0.5 ;
+    END
+  END A
+  OBS
+      LAYER Metal1 ;
+        RECT 1.0 1.0 1.2 1.2 ;
+      LAYER GatPoly ;
+        RECT 2.0 2.0 2.2 2.2 ;
+  END
+END X
+"""
+
+
+def test_gatpoly_left_out_of_pins_and_obstructions():
+    text = views.without_layer(LEF, "GatPoly")
+    assert "GatPoly" not in text and "0.1 0.1" not in text and "2.0 2.0" not in text
+    assert "RECT 0.3 0.3 0.5 0.5 ;" in text and "RECT 1.0 1.0 1.2 1.2 ;" in text
+    assert views.without_layer(text, "GatPoly") == text
+
+
+def test_pin_of_gatpoly_alone_fails():
+    text = LEF.replace("      LAYER Metal1 ;\n        RECT 0.3 0.3 0.5 0.5 ;\n", "")
+    with pytest.raises(views.ViewError, match="GatPoly alone"):
+        views.without_layer(text, "GatPoly")
+
+
+def test_unexpected_gatpoly_statement_fails():
+    text = LEF.replace("        RECT 0.1 0.1 0.2 0.2 ;", "        POLYGON 0.1 0.1 0.2 0.1 0.2 0.2 ;")
+    with pytest.raises(views.ViewError, match="unexpected line"):
+        views.without_layer(text, "GatPoly")

@@ -11,7 +11,7 @@ module LSUP_TSCC (A, Y);
 
     specify
         // delays at 0.08 ns input slew and 0.006 pF load
-        (A => Y) = (0.8180, 0.7091);
+        (A => Y) = (0.8097, 0.6945);
     endspecify
 endmodule
 `endcelldefine
