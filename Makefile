@@ -6,11 +6,12 @@ CELLS := TAP C2 LSUP_TSCC LSDN MUTEX2
 CORNERS := typ slow
 KLAYOUT_APP := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIGNOFF := signoff run signoff/ubex.toml
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # Each stage prints its wall and CPU time to the log.
 stage = TIMEFORMAT="stage $(1): %R s wall, %U s user, %S s sys"; time $(MAKE) --no-print-directory $(1)
 
-.PHONY: all test setup pytest cells views lef liberty verilog signoff strawman update-views datasheets study study-compare mutex-study clean
+.PHONY: all test setup pytest cells views lef liberty verilog pin-access signoff strawman update-views datasheets study study-compare mutex-study clean
 
 all:
 	@$(call stage,setup)
@@ -23,6 +24,7 @@ test:
 	@$(call stage,setup)
 	@$(call stage,cells)
 	@$(call stage,views)
+	@$(call stage,pin-access)
 	@$(call stage,pytest)
 	@$(call stage,signoff)
 
@@ -77,6 +79,12 @@ $(foreach c,$(CELLS),$(eval $(call lef_rule,$(c))))
 build/lef/UbexSite.lef: ubex/site_lef.py tech/template.py | setup
 	@mkdir -p $(@D)
 	$(PY) ubex/site_lef.py $@
+
+# PIN ACCESS: OpenROAD reaches every signal pin of every row cell in each orientation
+pin-access: lef
+	@mkdir -p build/pin_access
+	$(PY) -m ubex.pin_access --tech-lef $(TECH_LEF) --site-lef build/lef/UbexSite.lef \
+	    --work build/pin_access --report build/pin_access/report.txt $(foreach c,$(CELLS),build/lef/$(c).lef)
 
 # CHARACTERISATION on the netlists that signoff extracts
 define extract_rule

@@ -1,0 +1,3 @@
+# No MACRO in this LEF.
+VERSION 5.7 ;
+END LIBRARY

@@ -19,7 +19,8 @@ The other cells of the plan, the macro and the studies that are not built yet ar
 | Command | Does |
 |---|---|
 | `make` | sets up the Python environment, rebuilds every listed cell and view from source, and runs `signoff run signoff/ubex.toml` |
-| `make test` | sets up, rebuilds every cell and view, runs pytest on the project's own code, then `signoff run` |
+| `make test` | sets up, rebuilds every cell and view, runs the pin-access test and pytest on the project's own code, then `signoff run` |
+| `make pin-access` | places every row cell in each orientation in OpenROAD and fails on any signal pin without an access point (doc/template.rst, section Pins and abstracts) |
 
 `make cells`, `make views` and `make signoff` run one stage. `make views` writes the LEF by Magic, extracts each cell with `signoff extract`, characterises the extracted netlists in ngspice, and writes one Liberty file a corner and a Verilog model a cell (doc/characterisation.rst). `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/ for a commit, and `make datasheets` writes the cell datasheets in doc/datasheets/. `make strawman` redraws the template strawman and runs the kit's DRC on it. `make study` reruns the shifters' sizing sweep and `make study-compare` their comparison with the kit's LevelUp (doc/shifter_study.rst). `make mutex-study` runs the mutex bench on the extracted MUTEX2 at both corners and the kit's sg13g2_dfrbp_1 beside it, and writes the tables and plot of doc/mutex.rst. None of the three is part of the build.
 
@@ -30,7 +31,7 @@ The other cells of the plan, the macro and the studies that are not built yet ar
 | Schematic | cells/NAME/NAME.cdl | written by hand |
 | Logical view | cells/NAME/NAME.toml | written by hand; pins, supplies, functions, statetable |
 | Functional model | cells/NAME/NAME.v | written by hand |
-| LEF | views/lef/ | ubex/views.py with Magic, from the GDS |
+| LEF | views/lef/ | ubex/views.py with Magic, from the GDS; each pin is its whole drawn net |
 | Liberty, typ and slow | views/lib/ | ubex/characterise.py and ubex/liberty.py, from the extracted netlist |
 | Verilog with specify | views/verilog/ | ubex/verilog.py, delays from the typical Liberty |
 
@@ -48,6 +49,7 @@ The project's sign-off is the `signoff` command installed on the machine (`signo
 | Netgen | used by `signoff` for LVS |
 | ngspice | characterisation, and simulation in `signoff` |
 | Icarus Verilog, OpenSTA | tests of the Verilog models and the Liberty |
+| OpenROAD | the pin-access test, with the tracks of flow/tracks.tcl |
 | lclayout 0.0.18 | transistor placement and routing of single-supply cells |
 | `signoff` | the sign-off |
 | Python 3.11, GNU Make | the build; `make` installs the pinned packages of requirements.txt into .venv |
