@@ -114,3 +114,40 @@ These cases were raised by reading only. Cases 1 and 5 were worked here through 
      - After a correct release (REQ and ACKH low) done is still 1, and donegated rises one C2R delay after release, before done falls. ACK pulses with no word, and with CLK tied high a flop can capture it. reset_ack looks only while RST_N is low.
      - ACK stays low from release until the first REQ, and the ACK measurement extends over that interval. One way: the second C2R takes done and REQ, and REQ is held low until done has fallen.
      - not built (case:ack_pulse_after_release)
+
+Review of the macro change
+--------------------------
+
+The plan for the macro changed. The generator now writes the slice's netlist and a fixed tiled placement, and OpenROAD routes it with the project's flow scripts, in place of a router of our own. The bundling bench's drivers, loads and margin were also stated. One reviewer read the requirements, the plan and the lock and looked for faults that the change touches. A routing probe run outside the project (one instance of each drawn cell in each orientation, OpenROAD's pin access with the platform's tracks) showed case 1, and the project's pin-access test gives the same seven pins on the LEFs of commit 09dfdae.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Magic's ``lef write -hide`` gave each pin only the pad under its label, with Metal1 obstruction 0.18 um from it, while every Via1 of the technology LEF needs 0.29 × 0.21 um of Metal1. LSUP_TSCC's A and Y lay under one Metal2 obstruction over the cell. OpenROAD found no access point on 7 of the 11 signal pins.
+     - serious
+     - Each pin is its whole drawn net, the obstructions are the drawn metal of the other nets, every pin pad holds a whole Via1 landing on the pin grid, and LSUP_TSCC's input wire runs on a Metal2 track.
+     - The pin-access test of ``make test``, which reaches every signal pin of TAP, C2, LSUP_TSCC, LSDN and MUTEX2 in R0, MX, MY and R180 and fails on C2's LEF of commit 09dfdae (Cell template, section Pins and abstracts). The routed check of ``signoff run`` follows with the routed block.
+   * - 2
+     - The budget counted the bundling rows at 8 points a macro, but the lock runs 24 (four supply box corners at three temperatures). The search for k, the slow-bit fault and the power-up and reset rows on the slice add more, about 160 macro transients and 3 routes in all.
+     - serious
+     - 24 points a macro are budgeted, k is found by a run on request and committed, the slow-bit fault runs on N = 4 only, and the macros take 35 of about 100 core-minutes.
+     - Not built (case:macro_budget). CI stage times on 8 and on 2 cores, once the macros exist.
+   * - 3
+     - The at-the-limit slow bit delayed D[0] by the least margin over all bits. Where another bit sets that margin, D[0] keeps some margin, and the test of a bit just past the margin fails on a correct macro (5 ps is about 2 um of DH wire).
+     - moderate
+     - The bit that sets the least margin is delayed, by its own least margin plus and less 5 ps, at the point and edge where that margin occurs.
+     - Not built (case:slow_bit_least_margin). The at-the-limit faults with the bundling rows.
+   * - 4
+     - A slow bit of k DLYM4 and one more leaves no k term in its margin. Were k searched again on the faulted slice, the margin would never be met, and with k frozen the bit is past the limit only if one DLYM4 outweighs C2P1 and the clamp's extra delay.
+     - moderate
+     - k is held at its committed value in the faulted build, and D[0]'s path copies the request path (C2P1, k DLYM4, LSUP_TSCC_CL) with one more DLYM4, so it is exactly one tile late.
+     - Not built (case:slow_bit_frozen_k). Fault slow_bit_beyond_limit against row bundling_n4.
+
+The reviewer also found three points sound. A Metal3 VDDH stripe on a row's centre line reaches the Metal2 VDDH pin in either orientation, since 4.80 to 5.28 um is common to both. Every cell width is a whole number of sites, and three shifters between TAPs make exactly 36 um. At tt the shifter's rise is its slower edge, so REQH's rise against DH's rise cancels to first order and C2P1 with k DLYM4 sets the margin.

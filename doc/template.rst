@@ -20,7 +20,7 @@ Site and rows
    * - VDD rail
      - Metal1, 0.44 um wide, centred on y = 10.08 um
    * - Signal pins
-     - Metal1, each covering a point of the grid x = i × 0.48 um, y = j × 0.42 um
+     - Metal1, each holding a whole Via1 landing at a point of the grid x = i × 0.48 um, y = j × 0.42 um
    * - Cell width
      - a whole number of sites; the outline is prBoundary (189/0) from the origin
 
@@ -115,6 +115,56 @@ Taps
 
 Cells are tapless. TAP (0.96 um, two sites) carries a substrate tie column from y = 0.30 to 7.25 um and an NWell tie column from 7.82 to 9.585 um, each strapped on Metal1 to its rail. LU.a and LU.b allow at most 20 um from any P+ Activ in an NWell to an NWell tie, and from any N+ Activ in the PWell to a substrate tie. The tie columns span nearly the whole height, so the distance is almost all horizontal, and a TAP is placed at each row end and at most 36 um apart along a row, which keeps every device within 18 um of one. The two-supply cells tie their own island to VDDH and carry their own guard ring, so they need no more of TAP than any other cell.
 
+Pins and abstracts
+------------------
+
+Every signal pin is a Metal1 pad that covers a point of the pin grid and holds a whole Via1 landing there. The landing is the Metal1 that every Via1 of the kit's technology LEF puts under its cut, 0.29 × 0.21 um either way round (V1.c1 at the ends, V1.c at the sides). A pad too small for it is grown in the layout, by the least metal that keeps M1.b to other nets, so that a router's via adds no step to the drawn metal. C2's 0.26 um pads became 0.26 × 0.29 um. In LSUP_TSCC the input's Metal2 wire runs on the Metal2 track at x = 10.56 um, from a jog beside MN2's gate contact up to a Via1 at the pin's grid point. Beside the gate column, 0.275 um off the track, a router's Metal2 at the pin formed a notch with the wire, and OpenROAD found no valid access pattern.
+
+The LEF is written by Magic's ``lef write`` without ``-hide``:
+
+- A pin is its whole drawn net on Metal1 and Metal2, so a router may land on the pad or on any wire of the net.
+- The obstructions are the drawn Metal1 and Metal2 of the other nets, shape by shape.
+- GatPoly is left out of both by ``ubex/views.py``. No router uses it, and it doubled OpenROAD's pin access time on MUTEX2.
+
+With ``-hide`` a pin was only the pad under its label, and Metal1 obstruction stood 0.18 um from it, which left no room for a Via1's Metal1. LSUP_TSCC's A and Y also lay under one Metal2 obstruction over the whole cell. OpenROAD then found no access point on 7 of the 11 signal pins (C2's A, B and Y, MUTEX2's R1 and R2, LSUP_TSCC's A and Y). C2's LEF of that time is kept as the pin-access test's planted case (``tests/cases/pin_access/C2_walled.lef``).
+
+The pin-access test (``make pin-access``, a stage of ``make test``) runs ``ubex/pin_access.py`` with ``flow/pin_access.tcl``. OpenROAD reads the kit's technology LEF, the site LEF and the cell LEFs, places every row cell once in each orientation (R0, MX, MY, R180) with one orientation a row and the cells abutted, makes the tracks below and runs ``pin_access`` with signal routing on Metal2 to Metal5, on one thread. Every signal pin is on a net of its own. A pin fails if OpenROAD reports no access point for it (DRT-0073) or no valid access pattern for its cell (DRT-0087), or keeps no preferred access point. OpenROAD names only the first failing pin of a cell and keeps no access point from a failed run, so after a failure the pins it named are taken off their nets and the rest are run again, until a run finishes. A missing or unreadable LEF, a cell off the site and a log that does not say how pin access ended fail the test as well.
+
+.. list-table:: Pin-access test on the LEFs of this commit (``make pin-access``, run in the session that made them, 25 s on one core)
+   :header-rows: 1
+
+   * - Cell
+     - Signal pins
+     - Pin layers
+     - Result
+   * - TAP
+     - none
+     - 
+     - nothing to reach
+   * - C2
+     - A, B, Y
+     - Metal1
+     - every pin reached in R0, MX, MY and R180
+   * - LSUP_TSCC
+     - A, Y
+     - Metal1, Metal2
+     - every pin reached in R0, MX, MY and R180
+   * - LSDN
+     - A, Y
+     - Metal1
+     - every pin reached in R0, MX, MY and R180
+   * - MUTEX2
+     - R1, R2, G1, G2
+     - Metal1
+     - every pin reached in R0, MX, MY and R180
+
+The same test on the LEFs of commit 09dfdae fails on the seven pins above in all four orientations, and passes LSDN's A and Y and MUTEX2's G1 and G2.
+
+Tracks
+------
+
+``flow/tracks.tcl`` sets the tracks for the pin-access test and the routed block. Metal1 to Metal5 each get tracks at x = i × 0.48 um and y = j × 0.42 um from the die's origin, and TopMetal1 and TopMetal2 keep the technology LEF's pitches. These are the technology LEF's own pitches (Metal1, Metal3 and Metal5 horizontal at 0.42 um, Metal2 and Metal4 vertical at 0.48 um) and our pin grid. A via at a pin's grid point therefore lies on a Metal2 track and on a Metal1 and a Metal3 track. The platform's ``make_tracks.tcl`` has the pitches the other way round, so its Metal2 tracks would meet a pin column, and its Metal1 and Metal3 tracks a pin row, only every 3.36 um. The block's core must start on the grid (x a multiple of 0.48 um, y of 0.42 um), so that the rows' pins stay on the tracks.
+
 Why 24 tracks
 -------------
 
@@ -147,7 +197,7 @@ Drawing the cells set three limits on device sizes that the bands imply:
      - 0.62 um
      - its gate keeps pSD.j (0.30 um) from the ring's pSD
 
-Wider devices take more fingers. The two-supply cells use Metal2 inside the cell, which their LEF gives as obstruction, so routes over them run on Metal3 and above.
+Wider devices take more fingers. The two-supply cells use Metal2 inside the cell. Their LEF gives the Metal2 of A and Y as part of those pins and the rest as obstruction, so most routes over them run on Metal3 and above.
 
 Strawman
 --------
@@ -173,14 +223,14 @@ C2 is placed and routed by lclayout 0.0.18 (``layout/lclayout_cell.py``) with th
 - Its notch filler fails under KLayout 0.30 on polygons with properties. The same fill is done in our script.
 - Its routing changed from run to run, because its router iterates sets whose members hash by address (``None`` on Python 3.11) or by the string hash seed. The script restarts itself once with a fixed hash seed and address randomisation off. The search is bounded by counts (20 placements, 200 routing iterations), and the C2 LEF rebuilds byte for byte.
 - lclayout treats a rail as a minimum-width wire when it checks spacing. The Activ therefore starts 0.43 um from the rail's centre line, which keeps every contact row 0.23 um from the rail.
-- Magic makes a port only from a pin rectangle under the label, so the pin is the contact pad under the label, checked to cover a point of the pin grid.
+- The pin is the contact pad under the label, checked to cover a point of the pin grid and grown where needed to hold a Via1 landing there (section Pins and abstracts).
 
 The same C2 drawn with klayout.db, with both transistor rows on one gate order and diffusion shared between gates, was 3.84 um wide (8 sites) and passed the same six checks (commit 7d943d1). lclayout's C2 therefore costs 1.75 times the area. A 0.72 um gate pitch on a 0.24 um routing grid routed C2 in 5.04 um, but that grid is not the kit's routing pitch and the cell is not a whole number of sites, so it was not taken further.
 
 MUTEX2 goes through the same script with three additions, and passes the same six checks (CI build of commit 68e3961). It is 14.40 um wide (30 sites).
 
 - lclayout's Euler placer tries every pair of NMOS and PMOS row orders, and had not finished on MUTEX2's 20 devices after a CPU-minute; its hierarchical placer had not finished after four and a half (both runs were stopped there). MUTEX2's placement is therefore written by hand in ``layout/MUTEX2.placement.json``: the latch in the middle on one gate order in both rows (n2, R1, R2, n1), a filter column on each side, and the two output inverters at each end, with a diffusion break between the groups. lclayout writes a placement back into the file it reads, so the script hands it a copy in build/lclayout.
-- Its router may end a pin on any Metal1 node, contact rows included, and on MUTEX2 G2 landed on one that covered no point of the pin grid. The pins' virtual routing nodes now keep only their edges to grid points (C2 routes exactly as before). Where a label then sits on a wire rather than on a pad, the pin is a contact pad of the same net lengthened along the wire to the nearest grid row, since a wire as the pin left its end pads under neither PIN nor OBS in Magic's LEF.
+- Its router may end a pin on any Metal1 node, contact rows included, and on MUTEX2 G2 landed on one that covered no point of the pin grid. The pins' virtual routing nodes now keep only their edges to grid points (C2 routes exactly as before). Where a label then sits on a wire rather than on a pad, the pin is a contact pad of the same net lengthened along the wire to the nearest grid row.
 - R1 and R2 each drive one gate column, so their Metal1 is a lone 0.26 um pad under M1.d (0.09 um2), which lclayout's own area fixing did not solve. The script lengthens such a pad up, down or both ways, clear of other metal by M1.b.
 
 The latch nodes n1 and n2 carry Metal1 labels with no pin shape, so that the mutex bench can reach them on the extracted netlist and under a planted fault.
