@@ -147,6 +147,16 @@ def test_tap_datasheet_prints_its_bench_rows(inputs):
     assert "mutex" not in page
 
 
+def test_row_without_a_value_is_named(tmp_path):
+    page = datasheet.datasheet("TAP", gather(tmp_path, names=["TAP"], spec_values=CASES / "values_no_rail_cap.csv"))
+    assert "tap_leakage\n     - slow\n     - 0.75" in page
+    assert "The same run gave no value for tap_rail_cap, so it is not in the table." in page
+
+
+def test_every_row_with_a_value_names_none_missing(inputs):
+    assert "gave no value" not in datasheet.datasheet("TAP", inputs)
+
+
 def test_tap_without_values_prints_none(tmp_path):
     page = datasheet.datasheet("TAP", gather(tmp_path, names=["TAP"], spec_values=CASES / "values_empty.csv"))
     assert "hold none of them yet, so none are printed" in page

@@ -559,6 +559,11 @@ def bench_section(name, inputs, physical):
                   f"with the bench {described} on its {joined(netlists)} netlist. They were read from {shown(inputs.spec_path)}.", ""]
         lines += list_table(["Row", "Where", "Value", "Limit", "Unit"],
                             [[row["row"], row["where"], row["value"], limit(specs[row["row"]]), row["unit"]] for row in rows])
+        missing = sorted(set(specs) - {row["row"] for row in rows})
+        if missing:
+            lines += [f"The same run gave no value for {joined(missing)}, so "
+                      f"{'it is' if len(missing) == 1 else 'they are'} not in the table. The notes of the spec check in "
+                      "that run's log give the reason.", ""]
         return lines
     if specs:
         lines += [f"The figures of {name} come from the bench {described}, in the rows {joined(sorted(specs))} of the "
