@@ -130,7 +130,7 @@ With ``-hide`` a pin was only the pad under its label, and Metal1 obstruction st
 
 The pin-access test (``make pin-access``, a stage of ``make test``) runs ``ubex/pin_access.py`` with ``flow/pin_access.tcl``. OpenROAD reads the kit's technology LEF, the site LEF and the cell LEFs, places every row cell once in each orientation (R0, MX, MY, R180) with one orientation a row and the cells abutted, makes the tracks below and runs ``pin_access`` with signal routing on Metal2 to Metal5, on one thread. Every signal pin is on a net of its own. A pin fails if OpenROAD reports no access point for it (DRT-0073) or no valid access pattern for its cell (DRT-0087), or keeps no preferred access point. OpenROAD names only the first failing pin of a cell and keeps no access point from a failed run, so after a failure the pins it named are taken off their nets and the rest are run again, until a run finishes. A missing or unreadable LEF, a cell off the site and a log that does not say how pin access ended fail the test as well.
 
-.. list-table:: Pin-access test on the LEFs of this commit (``make pin-access``, run in the session that made them, 25 s on one core)
+.. list-table:: Pin-access test in the CI run of commit 5919799 (``make pin-access``, 25 s on one core)
    :header-rows: 1
 
    * - Cell
