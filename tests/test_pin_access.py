@@ -34,8 +34,10 @@ def test_committed_lefs_pass(tmp_path):
     assert "pass TAP: no signal pin" in text
 
 
-def test_walled_cell_beside_a_good_one(tmp_path):
-    code, text = run(tmp_path, ROOT / "views" / "lef" / "LSDN.lef", CASES / "C2_walled.lef")
+@pytest.mark.parametrize("walled_first", [False, True])
+def test_walled_cell_beside_a_good_one(tmp_path, walled_first):
+    lefs = [ROOT / "views" / "lef" / "LSDN.lef", CASES / "C2_walled.lef"]
+    code, text = run(tmp_path, *(reversed(lefs) if walled_first else lefs))
     assert code == 1
     assert "pass LSDN: A Y reached in R0 MX MY R180" in text
     assert "FAIL C2 Y R180" in text

@@ -179,11 +179,9 @@ def run_openroad(tech_lef, lefs, def_path, log_path):
     env = dict(os.environ, TECH_LEF=tech_lef, LEFS=" ".join(lefs), DEF=def_path)
     try:
         run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", SCRIPT], env=env,
-                             capture_output=True, text=True, timeout=600)
+                             capture_output=True, text=True)
     except FileNotFoundError:
         raise PinAccessError("openroad is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise PinAccessError(f"openroad did not finish pin access on {def_path} in 600 s") from None
     with open(log_path, "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
