@@ -195,4 +195,4 @@ MNC's drain and N1's longer wire slow both edges by 6.6 to 8.6 %. The leakage is
 Supply order and reset
 ----------------------
 
-With VDDH first, Y is held low until VDD reaches the release point, and then follows A. With VDD first, MND keeps DET low, so the clamp is off, and A is valid as VDDH rises. With A low, the input stage holds N1 low and Y stays low. In both orders RST_N must be low while VDD and VDDH ramp up, and stay low until both are inside their box. The clamp keeps a power-up state of the latch from reaching REQH, and reset holds the request low through the release. The datasheet of LSUP_TSCC_CL states this rule, and shows the power-up rows' figures once the bench gives them.
+With VDDH first, once VDDH is inside its box, Y is held low until VDD reaches the release point, and then follows A. While VDDH itself rises from 0 V, Y can follow it before the clamp takes hold. With VDD first, MND keeps DET low, so the clamp is off, and A is valid as VDDH rises. With A low, the input stage holds N1 low and Y stays low. In both orders RST_N must be low while VDD and VDDH ramp up, and stay low until both are inside their box. The clamp keeps a power-up state of the latch from reaching REQH, and reset holds the request low through the release. The datasheet of LSUP_TSCC_CL states this rule, and shows the power-up rows' figures once the bench gives them.

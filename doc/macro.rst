@@ -89,7 +89,7 @@ Reset
 
 RST_N low clears ACK at once through its own C2R, and x and ready through rn. reqi and done then fall through their main inputs, so every node is defined whatever it powered up as. A completion that the mutex grants after RST_N has fallen cannot reach ACK. A request already in the delay line when RST_N falls still leaves as at most one REQH pulse, no later than the request path's delay after RST_N fell, and no REQH rises after that until release. rn rises only once RST_N is high and ACKH is low, so a release while the output stage still holds ACKH waits for it to fall. REQ may be at either level at release. A REQ already high sends its word through the whole handshake, and a REQ low leaves the controller idle with no pulse on ACK.
 
-The controller cannot tell from REQ and ACKH alone whether a word in flight reached the output stage, so reset is a reset of the whole channel. The datasheet states three rules for it.
+The controller cannot tell from REQ and ACKH alone whether a word in flight reached the output stage, so reset is a reset of the whole channel. The datasheet states four rules for it.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +103,8 @@ The controller cannot tell from REQ and ACKH alone whether a word in flight reac
      - A word whose REQ was high when RST_N fell may already have reached the output stage, so a REQ held high through reset, or the same word sent again, delivers it twice.
    * - RST_N stays low for at least t_RST, or the output stage is reset with the crossing.
      - An ACKH that answers a withdrawn REQH after release would acknowledge the next word before it is sent.
+   * - The output stage ignores REQH until VDDH is inside its box.
+     - While VDDH rises from 0 V with VDD low, REQH can follow VDDH before the clamp takes hold.
 
 t_RST is the request path's delay, plus the output stage's slowest REQH-to-ACKH response T_RESP, plus the acknowledge path to rn, plus a margin of 1.0 ns. From the cells' slow Liberty at its reference point (0.08 ns input slew, 6 fF load), taking each cell's slowest arc:
 
@@ -131,7 +133,7 @@ At k = 1 this gives t_RST = 5.35 ns + T_RESP at the slow corner. The figure is f
 Datasheet warnings
 ~~~~~~~~~~~~~~~~~~
 
-The gate-level run breaks each rule once, with the typ Liberty delays, and records what happened. These results are not judged.
+The gate-level run breaks each of the first three rules once, with the typ Liberty delays, and records what happened. These results are not judged.
 
 - REQ held high through a reset that came after ACKH (the third word, RST_N falling 10 ps after ACKH rose and rising on the third CLK edge after, with REQ high throughout): the word was sent again at release. It had two REQH pulses and was delivered twice, and ACK rose for it with no new REQ.
 - A reset shorter than the output stage's response (RST_N low for 5 ns from 10 ps after the third word's REQH rose, and the output stage answering that REQH after 9.5 ns): the late ACKH came after release, just as the next word's REQ had risen, so the output stage took the new word's data as its answer to the old request. The new word's REQH then rose while ACKH was still high, and the word was delivered twice.

@@ -5,7 +5,7 @@ An up-shifter is a latch on VDDH, so with VDDH up and VDD down it holds whatever
 
 The power-up bench shows two things on the extracted cells, at every point of the specification:
 
-- REQH stays low while the supplies come up in either order, with the latch preset in either state (row powerup_reqh, at most 10 % of VDDH).
+- REQH stays low while the second supply comes up, with the first already inside its box, in either order and with the latch preset in either state (row powerup_reqh, at most 10 % of VDDH). While VDDH itself rises from 0 V with VDD low, REQH can follow VDDH before the clamp takes hold. It fails the 10 % limit on a VDDH ramp of 200 ns.
 - A request reaches REQH once VDD, rising slowly, has passed a point well inside the supply box (row powerup_release, at most 90 % of the corner's VDD).
 
 The datasheet of LSUP_TSCC_CL states the behaviour for either supply order, the release point at each temperature and the rule that RST_N stays low until both supplies are inside their box.

@@ -81,7 +81,9 @@ POWER_UP_WORDS = (
 POWER_UP_STATIC = ("While VDD is up, MPD conducts from VDDH through MND, so LSUP_TSCC_CL draws a static current from "
                    "VDDH that LSUP_TSCC does not. The leakage in the Power table includes it.")
 POWER_UP_ORDERS = (
-    ("VDDH first, then VDD", "Y is held low by the clamp until VDD reaches the release point, and then follows A."),
+    ("VDDH first, then VDD", "Once VDDH is inside its box, Y is held low by the clamp until VDD reaches the release point, "
+                             "and then follows A. While VDDH itself rises from 0 V, Y can follow it before the clamp "
+                             "takes hold."),
     ("VDD first, then VDDH", "MND keeps DET low, so the clamp is off. A is valid as VDDH rises, and with A low the input "
                              "stage holds N1 low, so Y stays low."),
 )
