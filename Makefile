@@ -4,7 +4,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := TAP C2 LSUP_TSCC LSUP_TSCC_CL LSDN MUTEX2 C2R C2P1 INV_X2 DLYM4 FILL
 CORNERS := typ slow
-KLAYOUT_APP := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes
+# them after loading, so two KLayout runs at once can remove each other's files. Each target gets its own folder.
+KLAYOUT_APP = mkdir -p build/tmp/$(notdir $@) && TMPDIR=$(CURDIR)/build/tmp/$(notdir $@) \
+    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIGNOFF := signoff run signoff/ubex.toml
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 

@@ -15,7 +15,8 @@ def draw(cell, out, cdl=None, kit=True):
     command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "shifters.py"), "-rd", f"cell={cell}", "-rd", f"out={out}"]
     if cdl is not None:
         command += ["-rd", f"cdl={cdl}"]
-    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+    # the kit's PCell library uses fixed file names in the temporary folder, so each run gets its own
+    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=str(Path(out).parent))
     if not kit:
         del environment["KLAYOUT_PATH"]
     return subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT, timeout=120)
